@@ -14,7 +14,7 @@ DEVICES := sg13_hv_nmos sg13_hv_pmos sg13_lv_pmos
 CORNERS := tt ss_cold ff_hot
 TABLES  := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),build/gmid/$(device)_$(corner).csv))
 
-.PHONY: all build gmid plot check clean
+.PHONY: all build gmid layout plot plot-layout check clean
 
 # ------------------------------------------------------------------------------
 # Typical figures
@@ -28,8 +28,11 @@ all: build
 # Build
 # ------------------------------------------------------------------------------
 
-build: gmid
+build: gmid layout
+
+layout:
 	$(PYTHON) scripts/core_arrays.py --check
+	$(PYTHON) layout/huira_core.py --out build/gds/huira_core.gds
 
 gmid: $(TABLES)
 
@@ -38,6 +41,9 @@ $(TABLES) &: scripts/gmid.py
 
 plot: $(TABLES)
 	$(PYTHON) scripts/plot_gmid.py --tables build/gmid --output doc/gmid.png
+
+plot-layout: layout
+	$(PYTHON) scripts/plot_layout.py build/gds/huira_core.gds --out doc/huira_core_layout.png
 
 # ------------------------------------------------------------------------------
 # Test
