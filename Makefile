@@ -33,6 +33,7 @@ build: gmid layout
 layout:
 	$(PYTHON) scripts/core_arrays.py --check
 	$(PYTHON) layout/huira_core.py --out build/gds/huira_core.gds
+	$(PYTHON) scripts/layout_rules.py build/gds/huira_core.gds
 
 gmid: $(TABLES)
 

@@ -232,6 +232,23 @@ def hbt_array(drawing, channel, x0, y0):
             drawing.box(METAL1, x - 1.6, y - 2.5, x - 1.3, y - 1.02)
             drawing.via(1, 2, x - 1.45, y - 2.25, pad=0.3)
 
+    # The kit cell's substrate ring has no contacts. Contact both ring sides at
+    # every column boundary and strap them to the tie ring, so that every
+    # collector sits within a few microns of a real tie.
+    bottom_edge = centre(0, 0)[1] - py / 2 - 1.5
+    top_edge = centre(0, side - 1)[1] + py / 2 + 1.5
+    for boundary in range(side + 1):
+        xb = centre(boundary, 0)[0] - px / 2
+        sides = [offset for offset, column in ((-0.45, boundary - 1), (0.45, boundary))
+                 if 0 <= column < side]
+        for offset in sides:
+            for row in range(side):
+                _, y = centre(0, row)
+                drawing.contacts(xb + offset - 0.1, y - 3.0, xb + offset + 0.1, y + 3.45, pitch=0.72)
+        left = xb - 0.65 if boundary > 0 else xb + 0.25
+        right = xb + 0.65 if boundary < side else xb - 0.25
+        drawing.box(METAL1, left, bottom_edge, right, top_edge)
+
     # row lines on Metal2: collector, emitter per half row, base per row
     half = HBT_SIDE // 2
     halves = [(1, half), (half + 1, HBT_SIDE)]
