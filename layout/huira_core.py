@@ -66,6 +66,7 @@ PROBES = ["VB", "E11"]
 HBT_PITCH = (6.7, 7.11)
 HBT_SIDE = 16
 RES_PITCH = 5.0
+RES_X0 = 40.0
 RES_DUMMIES = 2
 CAP_SIDE = 36
 
@@ -164,7 +165,7 @@ class Drawing:
 class Channel:
     """Metal4 tracks, one a net, that every group reaches with a vertical wire."""
 
-    def __init__(self, drawing, y0, pitch=2.0, width=1.0):
+    def __init__(self, drawing, y0, pitch=3.0, width=1.0):
         self.drawing = drawing
         self.y = {net: y0 + index * pitch for index, net in enumerate(TRACKS)}
         self.width = width
@@ -343,6 +344,7 @@ def mos_group(drawing, channel, build, devices, x0, y0, spacing=2.0):
         risers[net] = x0 + 0.6 + (len(global_nets) + index) * 1.6
     x = x0 + 0.6 + len(risers) * 1.6 + 1.0
 
+    points = {}
     runs = []
     for (name, kind, w, l, drain, gate, source, body), cell in zip(devices, cells):
         if runs and runs[-1][0] != body:
@@ -360,12 +362,14 @@ def mos_group(drawing, channel, build, devices, x0, y0, spacing=2.0):
         centre = left + 0.34 + length / 2
         drawing.box(METAL1, centre - 0.15, head + 0.5, centre + 0.15, line_y[("gate", gate)])
         drawing.via(1, 2, centre, line_y[("gate", gate)], pad=0.3)
+        points.setdefault(("gate", gate), []).append(centre)
 
         # drain and source strips down to their lines
         for strip, net in ((left + 0.15, source), (left + activ - 0.15, drain)):
             target = line_y[("bottom", net)]
             drawing.box(METAL1, strip - 0.15, target, strip + 0.15, bottom + 0.3)
             drawing.via(1, 2, strip, target, pad=0.3)
+            points.setdefault(("bottom", net), []).append(strip)
 
         if runs and runs[-1][0] == body:
             runs[-1][2] = left + activ
@@ -380,6 +384,7 @@ def mos_group(drawing, channel, build, devices, x0, y0, spacing=2.0):
         drawing.tap(left, tie_y - 0.25, right, tie_y + 0.25, body)
         for tx in (left + 0.4, (left + right) / 2, right - 0.4):
             drawing.via(1, 2, tx, tie_y, pad=0.3)
+            points.setdefault(("tie", net), []).append(tx)
         if body is not None:
             drawing.box(NWELL, left - 0.9, device_bottom - 0.9, right + 0.9, tie_y + 0.9)
             if kind.endswith("HV"):
@@ -388,9 +393,12 @@ def mos_group(drawing, channel, build, devices, x0, y0, spacing=2.0):
             if any(device[1].endswith("HV") for device in devices if device[7] is None):
                 drawing.box(THICKOX, left - 0.9, device_bottom - 0.9, right + 0.9, head + 1.0)
 
-    x1 = x
-    for (kind, net), y in line_y.items():
-        drawing.wire(2, x0, y, x1, y, 0.5)
+    for key in line_y:
+        if key[1] in risers:
+            points.setdefault(key, []).append(risers[key[1]])
+    spans = {key: (min(xs), max(xs)) for key, xs in points.items()}
+    for key, y in line_y.items():
+        drawing.wire(2, spans[key][0], y, spans[key][1], y, 0.5)
     for net, rx in risers.items():
         ys = [y for (kind, name), y in line_y.items() if name == net]
         if net in TRACKS:
@@ -399,7 +407,7 @@ def mos_group(drawing, channel, build, devices, x0, y0, spacing=2.0):
             drawing.wire(3, rx, min(ys), rx, max(ys), 0.6)
         for y in ys:
             drawing.via(2, 3, rx, y, pad=0.5)
-    return x1, line_y
+    return x, line_y, spans
 
 
 # ------------------------------------------------------------------------------
@@ -418,14 +426,15 @@ def resistor_order():
 
 
 def resistor_plan():
-    """Pad nets of every slot and the Metal3 track levels of both edges."""
+    """Pad nets of every slot, the Metal3 jumper levels of both edges and the
+    pads that drop straight to the channel."""
     strings = {name: (start, stop, count) for name, start, stop, count in core_arrays.STRINGS}
     order = [("dummy", 0)] * RES_DUMMIES + resistor_order() + [("dummy", 0)] * RES_DUMMIES
 
     # pad nets by serpentine: even units rise, odd units fall
     pads = []
     for slot, (name, index) in enumerate(order):
-        x = slot * RES_PITCH + 1.75
+        x = slot * RES_PITCH
         if name == "dummy":
             pads.append((x, "VSS", "VSS"))
             continue
@@ -434,36 +443,32 @@ def resistor_plan():
         low, high = node(index), node(index + 1)
         pads.append((x, low, high) if index % 2 == 0 else (x, high, low))
 
-    drops = {}
     plan = {}
     for edge, side in (("bottom", 1), ("top", 2)):
-        groups = {}
+        groups, external = {}, []
         for pad in pads:
-            groups.setdefault(pad[side], []).append(pad[0])
-        external = [net for net in groups if net in TRACKS]
-        for net in external:
-            drops.setdefault(net, -4.75 - 2.0 * len(drops))
-        intervals = sorted(((drops[net] if net in external else min(xs), max(xs), net)
-                            for net, xs in groups.items()),
-                           key=lambda item: (item[2] not in external, item[0]))
+            if pad[side] in TRACKS:
+                external.append((pad[0], pad[side]))
+            else:
+                groups.setdefault(pad[side], []).append(pad[0] + 1.75)
         levels = []
-        for low, high, net in intervals:
+        for low, high, net in sorted((min(xs), max(xs), net) for net, xs in groups.items()):
             for level in levels:
                 if all(high + 1.2 < a or low - 1.2 > b for a, b, _ in level):
                     level.append((low, high, net))
                     break
             else:
                 levels.append([(low, high, net)])
-        plan[edge] = (groups, levels)
-    return len(order), plan, drops
+        plan[edge] = (groups, levels, external)
+    return len(order), plan
 
 
 def resistor_array(drawing, channel, build, x0, y0):
     """R11, R10, RDT and RDB as one interleaved row of rhigh units."""
     unit = pcell("rhigh", build, w="3.5u", l="46u", b="0")
-    slots, plan, drops = resistor_plan()
+    slots, plan = resistor_plan()
     length = 46.0
-    for edge, (groups, levels) in plan.items():
+    for edge, (groups, levels, external) in plan.items():
         pad_y = y0 - 0.28 if edge == "bottom" else y0 + length + 0.28
         for depth, level in enumerate(levels):
             offset = 1.2 + depth * 1.2
@@ -474,9 +479,16 @@ def resistor_array(drawing, channel, build, x0, y0):
                     drawing.via(1, 2, x0 + x, pad_y, pad=0.3)
                     drawing.wire(2, x0 + x, pad_y, x0 + x, y, 0.3)
                     drawing.via(2, 3, x0 + x, y, pad=0.4)
-                if net in drops:
-                    drawing.via(3, 5, x0 + drops[net], y, pad=0.8)
-                    channel.reach(net, x0 + drops[net], y, 5)
+
+        # Pads on a channel net drop on Metal5, from the bottom edge at the
+        # unit's centre and from the top edge 1.25 um to its right, so that
+        # the two drops of one unit never meet.
+        for x, net in external:
+            drawing.via(1, 5, x0 + x + 1.75, pad_y, pad=0.4)
+            drop = x0 + x + (1.75 if edge == "bottom" else 3.0)
+            if edge == "top":
+                drawing.wire(5, x0 + x + 1.75, pad_y, drop, pad_y, 0.8)
+            channel.reach(net, drop, pad_y, 5)
     for slot in range(slots):
         drawing.place(unit, x0 + slot * RES_PITCH, y0)
 
@@ -511,15 +523,19 @@ def build_core(build):
     channel = Channel(drawing, 142.0)
 
     hbt_right, hbt_top = hbt_array(drawing, channel, 10.0, 10.0)
-    x, mirror_lines = mos_group(drawing, channel, build, MIRROR, hbt_right + 6.0, 96.0)
-    x, follower_lines = mos_group(drawing, channel, build, FOLLOWER, x + 6.0, 104.0)
-    drawing.label("X", 2, x - 1.0, follower_lines[("bottom", "X")])
-    x, _ = mos_group(drawing, channel, build, CLAMPS, x + 6.0, 116.0)
-    capacitor(drawing, channel, build, x + 8.0, 96.0)
+    x, _, _ = mos_group(drawing, channel, build, MIRROR, hbt_right + 6.0, 96.0)
+    x, lines, spans = mos_group(drawing, channel, build, FOLLOWER, x + 6.0, 104.0)
+    drawing.label("X", 2, sum(spans[("bottom", "X")]) / 2, lines[("bottom", "X")])
+    x, _, _ = mos_group(drawing, channel, build, CLAMPS, x + 6.0, 116.0)
 
-    _, plan, _ = resistor_plan()
+    # The top plate strap lands on the N1 track between two resistor drops.
+    strap = x + 8.0 + CAP_SIDE / 2
+    strap += (RES_X0 + 4.5 - strap) % RES_PITCH
+    capacitor(drawing, channel, build, strap - CAP_SIDE / 2, 96.0)
+
+    _, plan = resistor_plan()
     depth = len(plan["bottom"][1])
-    resistor_array(drawing, channel, build, 40.0, channel.top() + 1.2 * depth + 4.0)
+    resistor_array(drawing, channel, build, RES_X0, channel.top() + 1.2 * depth + 4.0)
     channel.draw()
     return drawing
 
