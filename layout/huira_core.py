@@ -257,13 +257,14 @@ def hbt_array(drawing, channel, x0, y0):
         _, y = centre(0, row)
         left = centre(1, row)[0] - 1.6
         right = centre(HBT_SIDE, row)[0] + 1.6
-        drawing.box(METAL[2], left, y - 2.5, right, y - 2.0)
+        drawing.box(METAL[2], left, y - 2.4, right, y - 2.1)
         for first, last in halves:
             a, b = centre(first, row)[0], centre(last, row)[0]
-            drawing.box(METAL[2], a - 1.0, y + 1.75, b + 1.7, y + 2.25)
-            drawing.box(METAL[2], a - 0.925, y - 0.785, b + 0.925, y + 0.77)
+            drawing.box(METAL[2], a - 1.0, y + 1.85, b + 1.7, y + 2.15)
+            drawing.box(METAL[2], a - 0.925, y - 0.2, b + 0.925, y + 0.2)
 
-    # vertical Metal3 buses in the middle gaps of each half
+    # Vertical Metal3 buses in the middle gaps of each half. Buses and row lines
+    # are kept narrow where they cross, because N2 sees every crossing.
     top_y = centre(0, side - 1)[1] + py / 2 + 3.0
     for side_index, (first, last) in enumerate(halves):
         gap = lambda column: centre(column, 0)[0] + px / 2
@@ -272,16 +273,16 @@ def hbt_array(drawing, channel, x0, y0):
                  "VE": gap(first + 4) - 1.0, "E11": gap(first + 4) + 1.0}
         bottom = centre(0, 1)[1] - 2.25
         for net, x in buses.items():
-            drawing.wire(3, x, bottom, x, top_y, 0.8)
+            drawing.wire(3, x, bottom, x, top_y, 0.4)
             channel.reach(net, x, top_y, 3)
         for row in range(1, HBT_SIDE + 1):
             _, y = centre(0, row)
             device = pattern[row - 1]
             if side_index == 1:
                 device = "Q11" if device == "Q10" else "Q10"
-            drawing.via(2, 3, buses[collector[device]], y + 2.0, pad=0.5)
-            drawing.via(2, 3, buses[emitter[device]], y, pad=0.5)
-            drawing.via(2, 3, buses["VB"], y - 2.25, pad=0.5)
+            drawing.via(2, 3, buses[collector[device]], y + 2.0, pad=0.4)
+            drawing.via(2, 3, buses[emitter[device]], y, pad=0.4)
+            drawing.via(2, 3, buses["VB"], y - 2.25, pad=0.4)
 
     # substrate tie ring just outside the dummies
     lx = centre(0, 0)[0] - px / 2 - 1.5
@@ -316,7 +317,7 @@ def mos_group(drawing, channel, build, devices, x0, y0, spacing=2.0):
     drains and sources, above for the gates and ties, and Metal3 risers."""
     cells = [pcell(kind, build, w=f"{w}u", l=f"{l}u", ng="1") for _, kind, w, l, *_ in devices]
     bottoms = sorted({net for *_, drain, gate, source, body in devices for net in (drain, source)})
-    gates = sorted({device[5] for device in devices})
+    gates = sorted({gate for *_, drain, gate, source, body in devices if gate != source})
     bodies = []
     for *_, body in devices:
         if body not in bodies:
@@ -360,9 +361,12 @@ def mos_group(drawing, channel, build, devices, x0, y0, spacing=2.0):
         drawing.contacts(left + 0.44, head + 0.35, left + 0.24 + length, head + 0.65)
         drawing.box(METAL1, left + 0.34, head + 0.33, left + 0.34 + length, head + 0.67)
         centre = left + 0.34 + length / 2
-        drawing.box(METAL1, centre - 0.15, head + 0.5, centre + 0.15, line_y[("gate", gate)])
-        drawing.via(1, 2, centre, line_y[("gate", gate)], pad=0.3)
-        points.setdefault(("gate", gate), []).append(centre)
+        if gate == source:
+            drawing.box(METAL1, left, head - 0.2, left + 0.5, head + 0.67)
+        else:
+            drawing.box(METAL1, centre - 0.15, head + 0.5, centre + 0.15, line_y[("gate", gate)])
+            drawing.via(1, 2, centre, line_y[("gate", gate)], pad=0.3)
+            points.setdefault(("gate", gate), []).append(centre)
 
         # drain and source strips down to their lines
         for strip, net in ((left + 0.15, source), (left + activ - 0.15, drain)):
