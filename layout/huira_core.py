@@ -527,10 +527,10 @@ def build_core(build):
     channel = Channel(drawing, 142.0)
 
     hbt_right, hbt_top = hbt_array(drawing, channel, 10.0, 10.0)
-    x, _, _ = mos_group(drawing, channel, build, MIRROR, hbt_right + 6.0, 96.0)
+    x, _, _ = mos_group(drawing, channel, build, CLAMPS, hbt_right + 6.0, 116.0)
+    x, _, _ = mos_group(drawing, channel, build, MIRROR, x + 6.0, 96.0)
     x, lines, spans = mos_group(drawing, channel, build, FOLLOWER, x + 6.0, 104.0)
     drawing.label("X", 2, sum(spans[("bottom", "X")]) / 2, lines[("bottom", "X")])
-    x, _, _ = mos_group(drawing, channel, build, CLAMPS, x + 6.0, 116.0)
 
     # The top plate strap lands on the N1 track between two resistor drops.
     strap = x + 8.0 + CAP_SIDE / 2
