@@ -526,7 +526,7 @@ def build_core(build):
     drawing = Drawing("huira_core")
     channel = Channel(drawing, 142.0)
 
-    hbt_right, hbt_top = hbt_array(drawing, channel, 10.0, 10.0)
+    hbt_right, _ = hbt_array(drawing, channel, 10.0, 10.0)
     x, _, _ = mos_group(drawing, channel, build, CLAMPS, hbt_right + 6.0, 116.0)
     x, _, _ = mos_group(drawing, channel, build, MIRROR, x + 6.0, 96.0)
     x, lines, spans = mos_group(drawing, channel, build, FOLLOWER, x + 6.0, 104.0)

@@ -244,7 +244,7 @@ def main(argv=None):
     misses = 0
     print(f"layout_rules: {args.gds}, cell {name}")
     if lu_b is None:
-        print(f"LU.b    no N+ area outside NWell")
+        print("LU.b    no N+ area outside NWell")
     else:
         met = lu_b <= LU_B
         misses += not met
