@@ -53,10 +53,10 @@ FOLLOWER = [
     ("M18",   "nmosHV", 2,  8,    "NB",   "NB",  "VSS", None),
     ("M15",   "pmosHV", 10, 2,    "VSS",  "X",   "VBG", "VBG"),
 ]
-CLAMPS = [
-    ("XD10",  "pmos",   0.3, 4,   "VB",   "VB",  "N1",  "N1"),
-    ("XD11",  "pmos",   0.3, 4,   "VB",   "VB",  "N2",  "N2"),
-]
+# the collector clamps are read from the core netlist (lines XD...)
+CELL = ROOT / "cells/huira_core.sp"
+MODELS = {"sg13_lv_pmos": "pmos", "sg13_hv_pmos": "pmosHV",
+          "sg13_lv_nmos": "nmos", "sg13_hv_nmos": "nmosHV"}
 
 # channel tracks, bottom to top
 TRACKS = ["VSS", "VL", "N1", "N2", "NB", "VB", "VE", "E11", "VBG", "VBGS"]
@@ -69,6 +69,29 @@ RES_PITCH = 5.0
 RES_X0 = 40.0
 RES_DUMMIES = 2
 CAP_SIDE = 36
+
+
+def clamps(cell=CELL):
+    """Clamp devices of the core netlist in the group format above."""
+    devices = []
+    for line in cell.read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("XD"):
+            continue
+        name, drain, gate, source, body, model = fields[:6]
+        if model not in MODELS:
+            raise SystemExit(f"{cell}: clamp {name} is a {model}, which the layout cannot draw")
+        params = dict(field.split("=", 1) for field in fields[6:])
+        kind = MODELS[model]
+        if kind.startswith("nmos"):
+            if body != "VSS":
+                raise SystemExit(f"{cell}: clamp {name} needs its body on VSS")
+            body = None
+        size = lambda key: float(params[key].rstrip("u"))
+        devices.append((name, kind, size("w"), size("l"), drain, gate, source, body))
+    if not devices:
+        raise SystemExit(f"{cell}: no clamp (XD...) found")
+    return devices
 
 
 def snap(value):
@@ -315,7 +338,7 @@ def ring(drawing, x0, y0, x1, y1, width=0.8):
 def mos_group(drawing, channel, build, devices, x0, y0, spacing=2.0):
     """One row of MOS units with a gate head each, Metal2 lines below for the
     drains and sources, above for the gates and ties, and Metal3 risers."""
-    cells = [pcell(kind, build, w=f"{w}u", l=f"{l}u", ng="1") for _, kind, w, l, *_ in devices]
+    cells = [pcell(kind, build, w=f"{w:g}u", l=f"{l:g}u", ng="1") for _, kind, w, l, *_ in devices]
     bottoms = sorted({net for *_, drain, gate, source, body in devices for net in (drain, source)})
     gates = sorted({gate for *_, drain, gate, source, body in devices if gate != source})
     bodies = []
@@ -527,7 +550,7 @@ def build_core(build):
     channel = Channel(drawing, 142.0)
 
     hbt_right, _ = hbt_array(drawing, channel, 10.0, 10.0)
-    x, _, _ = mos_group(drawing, channel, build, CLAMPS, hbt_right + 6.0, 116.0)
+    x, _, _ = mos_group(drawing, channel, build, clamps(), hbt_right + 6.0, 116.0)
     x, _, _ = mos_group(drawing, channel, build, MIRROR, x + 6.0, 96.0)
     x, lines, spans = mos_group(drawing, channel, build, FOLLOWER, x + 6.0, 104.0)
     drawing.label("X", 2, sum(spans[("bottom", "X")]) / 2, lines[("bottom", "X")])
