@@ -14,7 +14,7 @@ DEVICES := sg13_hv_nmos sg13_hv_pmos sg13_lv_pmos
 CORNERS := tt ss_cold ff_hot
 TABLES  := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),build/gmid/$(device)_$(corner).csv))
 
-.PHONY: all build gmid plot check clean
+.PHONY: all build gmid plot check crossings clean
 
 # ------------------------------------------------------------------------------
 # Typical figures
@@ -46,6 +46,13 @@ plot: $(TABLES)
 check: build
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Corner crossings, outside check
+# ------------------------------------------------------------------------------
+
+crossings:
+	$(PYTHON) scripts/crossings.py --simulate
 
 clean:
 	rm -rf build

@@ -103,12 +103,13 @@ cores, well inside the 30 minutes that CI aims at.
 
 ## 3. Use
 
-Two commands drive the project.
+Three commands drive the project.
 
 | command      | what it does                                                                 |
 |--------------|------------------------------------------------------------------------------|
 | `make`       | builds the gm/ID tables, simulates the macro at tt and prints its main figures |
 | `make check` | builds everything from source, runs `signoff run` whole on every configuration in signoff/, then the pytest tests |
+| `make crossings` | runs each block's shortest testbench at the corner crossings and rewrites the tables of doc/crossings.rst |
 
 `make check` is the test command, and `.ci/run` installs what it needs and
 calls it. The project needs `signoff` on the PATH, together with ngspice 45 and
@@ -124,6 +125,6 @@ failing item is listed in signoff/pending with its reason.
 | cells/    | one hand-written SPICE subcircuit per block, and the top level  |
 | benches/  | one ngspice testbench per row of the limits                      |
 | scripts/  | gm/ID table sweep and plot, HBT and resistor array generator    |
-| signoff/  | sign-off configuration, the locked limits and the pending list   |
-| doc/      | design review, design failures, gm/ID plot                       |
+| signoff/  | sign-off configuration, the locked limits and the pending list; crossings/ holds the crossing corners, outside CI |
+| doc/      | design review, design failures, corner crossings, gm/ID plot     |
 | tests/    | pytest tests of the project's own Python                         |
