@@ -26,7 +26,10 @@ let failures = 0
 * ------------------------------------------------------------------------------
 * Wake and settle
 * ------------------------------------------------------------------------------
-tran 100n 50u
+* The step is held to 10 ns, as in the startup testbench. HOLD releases the
+* pass gate while every HBT still carries no current, and with 100 or 20 ns
+* steps some samples stopped there with 'timestep too small' on Q10 or Q11.
+tran 100n 50u 0 10n
 let t_end = time[length(time) - 1]
 if t_end < 50u - 1n
   echo "Error: mismatch: the transient stopped early"
