@@ -1,6 +1,6 @@
 huira dc bench
 * ==============================================================================
-* dc.sp -- settled VBG and rail error at 0 and 100 uA
+* dc.sp -- settled VBG, rail error and supply current
 * ==============================================================================
 
 .include $ROOT/cells/huira.sp
@@ -20,7 +20,7 @@ Creg   vreg 0      100p
 Iload  vreg 0      pwl(0 0 45u 0 50u 100u)
 
 .control
-save v(vbg) v(vreg) v(x1.xopen.boost)
+save v(vbg) v(vreg) v(x1.xopen.boost) i(Vdd)
 let failures = 0
 
 * ------------------------------------------------------------------------------
@@ -33,6 +33,7 @@ if t_end < 65u - 1n
   let failures = failures + 1
 end
 
+let supply = -i(Vdd)
 let vbg_noload   = -1
 let vbg_swing    = -1
 let vreg_noload  = -1
@@ -42,6 +43,8 @@ let vbg_swing_l  = -1
 let vreg_load    = -1
 let vreg_swing_l = -1
 let boost_late   = -1
+let idd_noload   = -1
+let idd_swing    = -1
 meas tran vbg_noload   avg v(vbg)            from=40u to=45u
 meas tran vbg_swing    pp  v(vbg)            from=40u to=45u
 meas tran vreg_noload  avg v(vreg)           from=40u to=45u
@@ -51,6 +54,8 @@ meas tran vbg_swing_l  pp  v(vbg)            from=60u to=65u
 meas tran vreg_load    avg v(vreg)           from=60u to=65u
 meas tran vreg_swing_l pp  v(vreg)           from=60u to=65u
 meas tran boost_late   max v(x1.xopen.boost) from=40u to=65u
+meas tran idd_noload   avg supply            from=40u to=45u
+meas tran idd_swing    pp  supply            from=40u to=45u
 
 * ------------------------------------------------------------------------------
 * Checks
@@ -84,7 +89,9 @@ if failures = 0
   let error_load   = abs(vreg_load - 1.2)/1.2*100
   let rail_error   = (error_noload + error_load + abs(error_noload - error_load))/2
   echo "vbg_v = $&vbg_noload"
+  let idd_ua       = idd_noload*1e6
   echo "rail_error_pct = $&rail_error"
+  echo "idd_ua = $&idd_ua"
 end
 .endc
 

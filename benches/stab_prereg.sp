@@ -48,7 +48,7 @@ Ii     0    gate   dc 0 ac 0
 .nodeset v(vbg)=1.21 v(vreg)=1.21 v(x1.vl)=2.19 v(x1.n1)=1.21 v(x1.n2)=1.21
 +        v(x1.ve)=0.45 v(x1.xcore.vb)=1.03 v(x1.xcore.x)=0.46 v(x1.xcore.e11)=0.49
 +        v(gate)={vdd-0.9} v(x1.xldo.pass)=1.6 v(x1.boost)=0 v(x1.hold)=0
-+        v(x1.xstart.bup)={vdd}
++        v(x1.xstart.bup)={vdd} v(x1.xstart.flag)={vdd} v(x1.xstart.flagb)=0
 
 .control
 let failures = 0

@@ -2,14 +2,13 @@
 * huira_ldo.sp -- output LDO, 1.2 V rail from VL
 * ==============================================================================
 
-.subckt huira_ldo VDD VL VBG VREG VFB IB PD VSS
+.subckt huira_ldo VDD VL VBG VREG VFB IB HOLD VSS
 
 * ------------------------------------------------------------------------------
 * Bias mirror
 * ------------------------------------------------------------------------------
 xmp51  IB     IB     VDD  VDD  sg13_hv_pmos w=8u   l=2u   ng=2  as=2.72p ad=1.52p ps=17.4u pd=8.76u  $ two units, moderate inversion for tail headroom at 3.0 V
 xmp52  TAIL   IB     VDD  VDD  sg13_hv_pmos w=16u  l=2u   ng=4  as=4.24p ad=3.04p ps=26.1u pd=17.5u  $ four units, 2 uA tail
-xmp57  SINK   IB     VDD  VDD  sg13_hv_pmos w=4u   l=2u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ one unit, 0.5 uA into the bleed mirror
 
 * ------------------------------------------------------------------------------
 * Error amplifier
@@ -31,16 +30,19 @@ xcc    PASS   ZERO             cap_cmim     w=50u  l=50u                        
 * ------------------------------------------------------------------------------
 * Bleed
 * ------------------------------------------------------------------------------
-xmn58  SINK   SINK   VSS  VSS  sg13_hv_nmos w=2u   l=8u   ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ unit of xmn59
-xmn59  VREG   SINK   VSS  VSS  sg13_hv_nmos w=36u  l=8u   ng=18 as=7.44p ad=6.84p ps=47.4u pd=42.8u  $ 18 units, 9 uA at tt, 5 uA with IB down to 0.56 uA
+* rppd from the rail, so that the bleed follows VBG and spreads only with the
+* rppd sheet (5.0 to 6.0 uA over the corners)
+xrb1   VREG   RB1    VSS       rppd         w=0.5u l=105u                                              $ 55 kohm
+xrb2   RB1    RB2    VSS       rppd         w=0.5u l=105u                                              $ 55 kohm
+xrb3   RB2    RB3    VSS       rppd         w=0.5u l=105u                                              $ 55 kohm
+xrb4   RB3    VSS    VSS       rppd         w=0.5u l=105u                                              $ 55 kohm
 
 * ------------------------------------------------------------------------------
-* Power-down
+* Hold
 * ------------------------------------------------------------------------------
-* xmn60 is kept weak because the loop still drives the pass gate low while IB
-* and VL decay, and a strong pull-down then draws several hundred uA from VL.
-xmn60  VREG   PD     VSS  VSS  sg13_hv_nmos w=1u   l=10u  ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ about 25 uA peak on entry
-xmn61  SINK   PD     VSS  VSS  sg13_hv_nmos w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ minimum switch, holds the bleed off
+* The rail discharge is eight times the VL discharge, so that VREG never stays
+* above VL and MP50 never conducts backwards into VL.
+xmn60  VREG   HOLD   VSS  VSS  sg13_hv_nmos w=4u   l=1u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ eight times the VL discharge
 
 * ------------------------------------------------------------------------------
 * Wire load estimates
@@ -54,6 +56,5 @@ Cw_pass    PASS    VSS  10f
 Cw_zero    ZERO    VSS  5f
 Cw_tail    TAIL    VSS  5f
 Cw_mirror  MIRROR  VSS  5f
-Cw_sink    SINK    VSS  5f
 
 .ends huira_ldo

@@ -3,8 +3,15 @@
 * ==============================================================================
 * HOLD stays high from the first millivolt of VDD until the bias current has
 * charged BUP, so the pass gate is held whether or not PD was ever high.
+*
+* After HOLD falls, PFB is pulled down until VL first reaches the limit
+* VBG + VSG + about 0.1 V. The limiter then clears FLAGB, which switches the
+* pull-down off for the rest of the wake, and only HOLD sets it again. The limiter
+* never regulates VL itself, because a linear loop on the coarse pull-down is
+* conditionally stable. BOOST falls once the core carries current and FLAGB is
+* cleared.
 
-.subckt huira_startup VDD VL N2 PD GATE KICK KICKV HOLD BOOST IB_SU VSS
+.subckt huira_startup VDD VL N2 VBG PD PFB KICK KICKV HOLD BOOST IB_SU VSS
 
 * reference, PMOS diode on IB_SU (0.25 uA) and its copies; short units keep
 * the IB_SU node fast, matching does not matter here
@@ -14,9 +21,10 @@ XMR3 BUP   IB_SU VDD VDD sg13_hv_pmos w=4u  l=2u as=2.4p ad=2.4p ps=9.2u  pd=9.2
 XMR4 K1    IB_SU VDD VDD sg13_hv_pmos w=8u  l=2u as=4.8p ad=4.8p ps=17.2u pd=17.2u
 XMR6 K2    IB_SU VDD VDD sg13_hv_pmos w=8u  l=2u as=4.8p ad=4.8p ps=17.2u pd=17.2u
 XMR5 G1    IB_SU VDD VDD sg13_hv_pmos w=4u  l=2u as=2.4p ad=2.4p ps=9.2u  pd=9.2u
+XMR7 K3    IB_SU VDD VDD sg13_hv_pmos w=24u l=1u as=14.4p ad=14.4p ps=49.2u pd=49.2u  $ VL kick, about 12 uA
 
-* sense, copy of M11 at its W/L (1 uA) in a small gate, folded onto C
-XMS1 S  N2 VL  VL  sg13_hv_pmos w=4u l=5u as=2.4p ad=2.4p ps=9.2u pd=9.2u
+* sense, half the M11 density (0.5 uA at tt), folded onto C
+XMS1 S  N2 VL  VL  sg13_hv_pmos w=2u l=5u as=1.2p ad=1.2p ps=5.2u pd=5.2u
 XMS2 S  S  VSS VSS sg13_hv_nmos w=2u l=4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
 XMS3 C  S  VSS VSS sg13_hv_nmos w=2u l=4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
 
@@ -29,11 +37,37 @@ XMCR C   PD VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XMH1p HOLD BUP VDD VDD sg13_hv_pmos w=1u   l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 XMH1n HOLD BUP VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 
-* STB = not (C and BUP), BOOST = not STB
-XMN1p STB C   VDD VDD sg13_hv_pmos w=1u   l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
-XMN2p STB BUP VDD VDD sg13_hv_pmos w=1u   l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
-XMN1n STB C   SN  VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XMN2n SN  BUP VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+* VL limiter, switched in while BOOST is asserted; T rises once its current
+* exceeds the G1 copy of XML3. The keepers XML5, XMKL3 and XMG5 hold the
+* inner nodes of the switched branches while BOOST is low, because the
+* operating point does not converge with floating nodes.
+XML2 LW   STB VL  VL  sg13_hv_pmos w=1u l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+XRL  LW   LS  VSS rhigh w=0.5u l=110u                                        $ 300 kohm, about 0.1 V above the final VL
+XML1 T    VBG LS  VL  sg13_hv_pmos w=2u l=5u  as=1.2p ad=1.2p ps=5.2u pd=5.2u
+XML3 T    G1  VSS VSS sg13_hv_nmos w=1u l=4u  as=0.6p ad=0.6p ps=3.2u pd=3.2u  $ a quarter of G1, 0.25 uA
+XML4 T    STB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XML5 LW   STB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+
+* FLAGB, set high by HOLD through BUP and cleared by T. The 12 nA sink ends
+* the pull-down after about 25 us even if the limiter never trips, and the
+* STB branch holds FLAGB low once BOOST has fallen. No positive feedback is
+* used, so the operating point has one solution.
+XMF1p FLAGB BUP   VDD VDD sg13_hv_pmos w=1u   l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+XMF1n FLAGB T     VSS VSS sg13_hv_nmos w=1u   l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+XMF2n FLAGB G1    VSS VSS sg13_hv_nmos w=0.5u l=40u  as=0.3p ad=0.3p ps=2.2u pd=2.2u  $ 1/80 of G1, about 12 nA
+XMF4n FLAGB STB   FS  VSS sg13_hv_nmos w=0.5u l=2u   as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XMF5n FS    BUP   VSS VSS sg13_hv_nmos w=0.5u l=2u   as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XCF   FLAGB VSS   cap_cmim w=12u l=12u                                                $ 0.22 pF, 25 us on the sink alone
+XMF3p FLAG  FLAGB VDD VDD sg13_hv_pmos w=1u   l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+XMF3n FLAG  FLAGB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+
+* STB = not (BUP and (C or FLAGB)), BOOST = not STB
+XMN2p STB BUP   VDD VDD sg13_hv_pmos w=1u   l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+XMN1p SP  C     VDD VDD sg13_hv_pmos w=1u   l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+XMN3p STB FLAGB SP  VDD sg13_hv_pmos w=1u   l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+XMN1n STB C     SN  VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XMN3n STB FLAGB SN  VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XMN2n SN  BUP   VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XMB1p BOOST STB VDD VDD sg13_hv_pmos w=1u   l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 XMB1n BOOST STB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 
@@ -42,17 +76,28 @@ XMB1n BOOST STB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.
 XMK  KICK  STB K1 VDD sg13_hv_pmos w=1u l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 XMKV KICKV STB K2 VDD sg13_hv_pmos w=1u l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 
-* GATE pull-down, 1 uA reference times 4, enabled while starting; the
+* VL kick while the pull-down runs, so that PFB cannot couple VL below VSS
+* through CPFB before MP20 conducts
+XMKL1 K4 STB  K3 VDD sg13_hv_pmos w=2u l=0.5u as=1.2p ad=1.2p ps=5.2u pd=5.2u
+XMKL2 VL FLAG K4 VDD sg13_hv_pmos w=2u l=0.5u as=1.2p ad=1.2p ps=5.2u pd=5.2u
+XMKL3 K4 BOOST VDD VDD sg13_hv_pmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+
+* PFB pull-down, 1 uA reference times 12, while BOOST and not FLAG; the
 * reference branch is switched too so that it costs nothing afterwards
-XMG0 G1   G1    G0  VSS sg13_hv_nmos w=1u l=1u   as=0.6p ad=0.6p ps=3.2u pd=3.2u
-XMG3 G0   BOOST VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
-XMG1 GATE BOOST G2  VSS sg13_hv_nmos w=4u l=0.5u as=2.4p ad=2.4p ps=9.2u pd=9.2u
-XMG2 G2   G1    VSS VSS sg13_hv_nmos w=4u l=1u   as=2.4p ad=2.4p ps=9.2u pd=9.2u
+XMG0 G1  G1    G0  VSS sg13_hv_nmos w=1u  l=1u   as=0.6p ad=0.6p ps=3.2u  pd=3.2u
+XMG3 G0  BOOST VSS VSS sg13_hv_nmos w=1u  l=0.5u as=0.6p ad=0.6p ps=3.2u  pd=3.2u
+XMG1 PFB BOOST G3  VSS sg13_hv_nmos w=4u  l=0.5u as=2.4p ad=2.4p ps=9.2u  pd=9.2u
+XMG4 G3  FLAGB G2  VSS sg13_hv_nmos w=4u  l=0.5u as=2.4p ad=2.4p ps=9.2u  pd=9.2u
+XMG5 G3  STB   VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XMG2 G2  G1    VSS VSS sg13_hv_nmos w=12u l=1u   as=7.2p ad=7.2p ps=25.2u pd=25.2u  $ 12 uA at tt, CPFB to MP20 conduction in about 1 us
 
 * wire load estimates
-Cw_c   C    VSS 10f
-Cw_bup BUP  VSS 10f
-Cw_stb STB  VSS 10f
-Cw_k   KICK VSS 20f
+Cw_c     C     VSS 10f
+Cw_bup   BUP   VSS 10f
+Cw_stb   STB   VSS 10f
+Cw_k     KICK  VSS 20f
+Cw_t     T     VSS 10f
+Cw_flag  FLAG  VSS 10f
+Cw_flagb FLAGB VSS 10f
 
 .ends huira_startup
