@@ -71,15 +71,22 @@ XMN2n SN  BUP   VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.
 XMB1p BOOST STB VDD VDD sg13_hv_pmos w=1u   l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 XMB1n BOOST STB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 
-* kick, 2 uA into N1 and 2 uA into VBG while starting. The follower can only
-* sink, so VBG needs its own push; N1 alone would leave VBG slewing on M16.
-XMK  KICK  STB K1 VDD sg13_hv_pmos w=1u l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
-XMKV KICKV STB K2 VDD sg13_hv_pmos w=1u l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+* kick, 2 uA into N1 and 2 uA into VBG until the core carries current. The
+* follower can only sink, so VBG needs its own push; N1 alone would leave VBG
+* slewing on M16. The kicks stop ahead of BOOST, because VBG overshoots and
+* lifts the VL limit if they run until the limiter trips.
+* STK = not (C and BUP)
+XMJ1p STK  C   VDD VDD sg13_hv_pmos w=1u   l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+XMJ2p STK  BUP VDD VDD sg13_hv_pmos w=1u   l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+XMJ1n STK  C   SJ  VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XMJ2n SJ   BUP VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XMK  KICK  STK K1 VDD sg13_hv_pmos w=1u l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+XMKV KICKV STK K2 VDD sg13_hv_pmos w=1u l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 
 * VL kick while the pull-down runs, so that PFB cannot couple VL below VSS
 * through CPFB before MP20 conducts
-XMKL1 K4 STB  K3 VDD sg13_hv_pmos w=2u l=0.5u as=1.2p ad=1.2p ps=5.2u pd=5.2u
-XMKL2 VL FLAG K4 VDD sg13_hv_pmos w=2u l=0.5u as=1.2p ad=1.2p ps=5.2u pd=5.2u
+XMKL2 K4 FLAG  K3  VDD sg13_hv_pmos w=2u   l=0.5u as=1.2p ad=1.2p ps=5.2u pd=5.2u
+XMKL1 VL STB   K4  VDD sg13_hv_pmos w=2u   l=0.5u as=1.2p ad=1.2p ps=5.2u pd=5.2u
 XMKL3 K4 BOOST VDD VDD sg13_hv_pmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 
 * PFB pull-down, 1 uA reference times 12, while BOOST and not FLAG; the
@@ -95,6 +102,7 @@ XMG2 G2  G1    VSS VSS sg13_hv_nmos w=12u l=1u   as=7.2p ad=7.2p ps=25.2u pd=25.
 Cw_c     C     VSS 10f
 Cw_bup   BUP   VSS 10f
 Cw_stb   STB   VSS 10f
+Cw_stk   STK   VSS 10f
 Cw_k     KICK  VSS 20f
 Cw_t     T     VSS 10f
 Cw_flag  FLAG  VSS 10f
