@@ -2,7 +2,7 @@
 * huira_ldo.sp -- output LDO, 1.2 V rail from VL
 * ==============================================================================
 
-.subckt huira_ldo VDD VL VBG VREG VFB IB HOLD BOOST VSS
+.subckt huira_ldo VDD VL VBG VREG VFB IB HOLD VSS
 
 * ------------------------------------------------------------------------------
 * Bias mirror
