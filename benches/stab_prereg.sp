@@ -41,14 +41,14 @@ Ii     0    gate   dc 0 ac 0
 * ------------------------------------------------------------------------------
 * Working point
 * ------------------------------------------------------------------------------
-* The macro also has a zero-current state, so the operating point is steered
-* with nodesets taken from a settled transient and checked before the sweeps.
-* Nodesets are kept to these few nodes and off the far side of Vi, because
-* a fuller set stopped the solver at ss_cold and ff_hot.
-.nodeset v(vbg)=1.20 v(vreg)=1.20 v(x1.vl)=2.19 v(x1.n1)=1.20 v(x1.n2)=1.20
-+        v(x1.ve)=0.45 v(x1.xcore.vb)=1.03 v(x1.xcore.x)=0.46 v(x1.xcore.e11)=0.49
-+        v(gate)={vdd-0.9} v(x1.xldo.pass)=1.6 v(x1.boost)=0 v(x1.hold)=0
-+        v(x1.xstart.bup)={vdd} v(x1.xstart.flag)={vdd} v(x1.xstart.flagb)=0
+* The macro has one operating point: the start-up's weak PFB pull-down
+* (huira_startup, XMG7 and XMG8) keeps the zero-current state from being one.
+* Newton still failed from rough guesses at some corners, so signoff runs
+* this deck through benches/loop_gain.py, which replaces the nodeset below
+* with every node of a settled power-up of the same circuit. The nodeset
+* below serves a direct run of the deck. The point is checked before the
+* sweeps.
+.nodeset v(x1.vl)=2.2 v(vbg)=1.2 v(vreg)=1.2
 
 .control
 let failures = 0

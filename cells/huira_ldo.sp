@@ -40,11 +40,8 @@ xrb4   RB3    VSS    VSS       rppd         w=0.5u l=105u                       
 * ------------------------------------------------------------------------------
 * Hold
 * ------------------------------------------------------------------------------
-* While BOOST is asserted the pass gate is tied to VL, because VL then ramps
-* faster than the OTA can follow and the rail would overshoot. Once BOOST
-* falls the rail rises at the OTA tail current over Cc. While HOLD is high the
-* rail is discharged at eight times the VL discharge, so that MP50 never
-* conducts backwards into VL.
+* While HOLD is high the rail is discharged at eight times the VL discharge,
+* so that VREG never stays above VL and MP50 never conducts backwards into VL.
 xmn60  VREG   HOLD   VSS  VSS  sg13_hv_nmos w=4u   l=1u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ eight times the VL discharge
 
 * ------------------------------------------------------------------------------

@@ -98,6 +98,12 @@ XMG4 G3  FLAGB G2  VSS sg13_hv_nmos w=4u  l=0.5u as=2.4p ad=2.4p ps=9.2u  pd=9.2
 XMG5 G3  STB   VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XMG2 G2  G1    VSS VSS sg13_hv_nmos w=12u l=1u   as=7.2p ad=7.2p ps=25.2u pd=25.2u  $ 12 uA at tt, CPFB to MP20 conduction in about 1 us
 
+* weak PFB pull-down while BOOST and C, that is while the core carries no
+* current: 1/16 of G1, so that the zero-current state is no operating point
+* (GATE and PFB would otherwise float there), and too weak to matter in a wake
+XMG7 PFB C     G5  VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u  pd=2.2u
+XMG8 G5  G1    VSS VSS sg13_hv_nmos w=1u  l=16u  as=0.6p ad=0.6p ps=3.2u  pd=3.2u   $ about 60 nA, 6 mV/us on CPFB
+
 * wire load estimates
 Cw_c     C     VSS 10f
 Cw_bup   BUP   VSS 10f
