@@ -110,9 +110,9 @@ def nodeset_lines(voltages, fixed):
 
     ngspice drops a nodeset on a node that only OSDI devices (the kit's PSP,
     VBIC and r3_cmc models) touch, with the warning 'Nodeset on non-existent
-    node', and drops the whole card with it. Each node therefore gets its own
-    card and a 1e-21 F capacitor to ground, which makes the node known to the
-    nodeset parser and adds 6 pS at 1 GHz, nothing that the loop gain sees.
+    node'. Each node therefore gets its own card and a 1e-21 F capacitor to
+    ground, which makes the node known to the nodeset parser and adds 6 pS at
+    1 GHz, nothing that the loop gain sees.
     """
     cards = []
     names = [name for name in sorted(voltages) if name not in fixed and name != "0"]

@@ -123,6 +123,45 @@ about 17 kHz and the LDO's own natural frequency, so the DC path's zero
 (gm(M24) / C_PFB) must lie well below 17 kHz, and the start-up must then carry
 VL all the way to balance because the DC path alone is too weak to.
 
+2.5 The LDO's pole pair on VL, worked through
+---------------------------------------------
+
+Below its own crossover the LDO holds VREG, so a change of VL has to be
+followed by the pass gate, which the OTA drives through the Miller capacitor.
+The current that VL then sees is, to first order, s^2 Cc C_VREG / gm(OTA) times
+its own change: a negative conductance that grows as the square of the
+frequency. With the pre-regulator loop open, VL's node equation is therefore
+
+   K s^2 + C_VL s + G_VL = 0,  K = Cc C_VREG / gm(OTA),
+
+where G_VL is the shunt conductance of the loads on VL. The pair sits at
+w0 = sqrt(G_VL / K), set by the LDO and the loads, and its quality factor is
+Q = sqrt(K G_VL) / C_VL, which only C_VL lowers. The RC snubber of 2.4 would
+have had to look resistive near 17 kHz, which takes nanofarads. The design now
+damps the pair with C_VL (84u x 84u, 10.6 pF) and keeps the pre-regulator's DC
+path weak: M24 and M25 at 2u x 20u with an 80u x 80u C_PFB put its zero,
+gm(M25) / C_PFB, near 13 kHz, below the pair. The start-up then has to carry
+VL to balance, which 2.6 describes.
+
+2.6 A start-up that limits VL
+-----------------------------
+
+With the weak DC path, the GATE pull-down of the first start-up opened MP20
+fully while the core recovered, VL reached 3.1 to 3.3 V and N2 followed
+(VCE of Q11 up to 1.84 V), and a linear loop from a VL limiter onto the coarse
+pull-down would have been a second, conditionally stable loop. The start-up
+now pulls PFB (not GATE, where the pull-down flowed through RZ and GATE snapped
+up by 1.7 V when it stopped) and stops for the rest of the wake once VL first
+reaches VBG + VSG + about 0.1 V: the limiter clears a flag (FLAGB) that only
+HOLD sets again, with a 12 nA sink that ends the pull-down after about 25 us
+if the limiter never trips. A 12 uA VL kick runs while the pull-down does, so
+that PFB cannot couple VL below ground through C_PFB, and the kicks into N1
+and VBG stop once the core carries current. While HOLD is high, VL, N2 and the
+rail are discharged, so every wake starts from VL = 0, and GATE alone is
+pulled up (a hard pull-up on PFB coupled VL up through C_PFB). Two slew
+boosts onto PFB act only when the VFB pair is out of balance by more than a
+factor of two, for supply ramps faster than the DC path.
+
 3. LDO
 ======
 
@@ -231,6 +270,46 @@ VBG jumped to 1.8 V within 1 us, so that was not the zero-current state. The
 testbench starts VBG, N1, VB, VE, E11 and X at 0 V with VL at 2.2 V, leaves
 N2 to the clamp, and voids the run unless VBG and VE start near zero.
 
+4.9 Operating point of the loop-gain testbenches
+------------------------------------------------
+
+With the design of 2.5 and 2.6, the op of stab_prereg, stab_ldo and
+stab_core failed at one or two of the fifteen corner and load cases whatever
+nodesets were given, and which cases failed changed with every set tried. Four
+causes were found, each in a single case:
+
+* in the zero-current state GATE and PFB had no DC path at all, so the state
+  stood as an operating point held only by gmin;
+* ngspice drops a nodeset on a node that only OSDI devices touch (the kit's
+  PSP, VBIC and r3_cmc models), with the warning 'Nodeset on non-existent
+  node', which quotes the whole card, so some of the testbenches' nodesets had
+  never applied;
+* from rough guesses the HBT self-heating node reached NaN and gmin stepping
+  met singular pivots in the rhigh models;
+* when Newton, gmin and source stepping fail, ngspice falls back to a
+  transient operating point, and the AC loop gain taken there was wrong: at
+  tt, no load, stab_ldo gave a gain margin of -79.8 dB there against 39.8 dB
+  from the Newton point at the same corner, and stab_prereg at ss_cold showed
+  a return ratio that starts at 180 degrees.
+
+The start-up now has a weak PFB pull-down (XMG7 and XMG8, about 60 nA from
+the G1 reference) gated by the core-current sense, so the zero-current state
+is no operating point and costs nothing once the core runs (BOOST then
+switches G1 off). The three testbenches run through benches/loop_gain.py:
+it settles an 80 us power-up of the same circuit, gives every node of its last
+point as a nodeset with a 1e-21 F anchor that makes the node known to the
+nodeset parser, tries the KLU solver with a stronger pivot threshold first, and
+voids the run on any error, unknown nodeset or transient operating point.
+
+4.10 Power-up transient at ss_cold
+----------------------------------
+
+The settling power-up of benches/loop_gain.py takes 3.5 to 7.5 minutes at
+ss_cold with the extracted core, for about 1300 time points, against 30 to
+60 s at tt and ff_hot. A looser reltol (1e-3) or a maximum step of 10, 20 or
+50 ns did not shorten it. The cause was not found; the runs are kept at that
+cost.
+
 5. Open failures
 ================
 
@@ -266,3 +345,37 @@ pre-regulator version in 2.4 it was 27 dB.
 VBG rejects VDD by 33.9, 27.8 and 41.0 dB at 100 kHz at tt, ss_cold and
 ff_hot, against the 40 dB of the stretch row. It gates nothing, and the row is
 held to the extracted core once that exists.
+
+6. Drawn core
+=============
+
+6.1 HBT substrate rings without contacts
+----------------------------------------
+
+The first HBT array placed the kit's npn13G2 cells with their substrate rings
+but no contacts on them, so the rings tied nothing and the latch-up tie
+distance (LU.b) of the N+ areas outside the wells was not met. The rings are
+now contacted to Metal1 and joined to VSS, and scripts/layout_rules.py
+measures the worst N+ to tie distance on every build (8.25 um against 20 um).
+
+6.2 Wiring capacitance on N2
+----------------------------
+
+The first extraction of the core put the HBT collector buses of Q11 across
+the array on wide straps, and the core loop's gain margin at ss_cold was
+11.1 dB on that extraction. The bus crossings were narrowed, which brought it
+to 13.5 dB with the pre-regulator of that time. Part of the
+extracted capacitance is the poly gate area of the mirror and follower
+devices (about 0.12 fF/um2, some 77 fF on N2), which the device models
+already hold; it is left in as extracted. With the pre-regulator of 2.5 and
+2.6 the core loop's gain margin on the extracted core is 21.0 to 34.5 dB.
+
+6.3 Supply of the core testbench
+--------------------------------
+
+The core testbench feeds VL from a local 2.25 V source through 1 kohm, as
+the pre-regulator does in the macro, so it never uses the corner's VDD.
+signoff refuses the core_vbg row of the locked limits for that, and asks for
+a reason in the row itself, which is locked. The row stays open in
+signoff/pending with a reason that starts with 'tool:'; the macro's dc
+testbench, which simulates the extracted core at every corner, stands in.

@@ -25,7 +25,7 @@ CONFIG = "signoff/crossings/huira_crossings.toml"
 LIMITS = "signoff/huira.limits.toml"
 DOC = ROOT / "doc" / "crossings.rst"
 RUN = "build/sim/crossings"
-JOBS = 3
+JOBS = 6
 
 # shortest testbench of each block
 BENCHES = [
@@ -84,8 +84,9 @@ def logged(run, bench, crossing, figure):
         if folder.name != crossing and not folder.name.startswith(crossing + "_"):
             continue
         condition = folder.name[len(crossing) + 1:].replace("_", "=", 1)
-        log = folder / "run.log"
-        text = log.read_text(errors="replace") if log.exists() else ""
+        # a deck's run leaves run.log, a command bench's run command.log
+        logs = [folder / "run.log", folder / "command.log"]
+        text = "".join(log.read_text(errors="replace") for log in logs if log.exists())
         match = re.findall(rf"^\s*{figure}\s*=\s*({NUMBER})\s*$", text, re.M)
         found.append((condition, float(match[-1]) if match else math.nan))
     return found
