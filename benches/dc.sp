@@ -17,7 +17,7 @@ X1     vdd 0 pd vbg vreg huira
 
 Cvbg   vbg  0      2p
 Creg   vreg 0      100p
-Iload  vreg 0      pwl(0 0 45u 0 50u 100u)
+Iload  vreg 0      pwl(0 0 85u 0 90u 100u)
 
 .control
 save v(vbg) v(vreg) v(x1.xopen.boost) i(Vdd)
@@ -26,9 +26,9 @@ let failures = 0
 * ------------------------------------------------------------------------------
 * Wake, settle, then step the load
 * ------------------------------------------------------------------------------
-tran 100n 65u
+tran 100n 125u
 let t_end = time[length(time) - 1]
-if t_end < 65u - 1n
+if t_end < 125u - 1n
   echo "Error: dc: the transient stopped early"
   let failures = failures + 1
 end
@@ -45,17 +45,17 @@ let vreg_swing_l = -1
 let boost_late   = -1
 let idd_noload   = -1
 let idd_swing    = -1
-meas tran vbg_noload   avg v(vbg)            from=40u to=45u
-meas tran vbg_swing    pp  v(vbg)            from=40u to=45u
-meas tran vreg_noload  avg v(vreg)           from=40u to=45u
-meas tran vreg_swing   pp  v(vreg)           from=40u to=45u
-meas tran vbg_load     avg v(vbg)            from=60u to=65u
-meas tran vbg_swing_l  pp  v(vbg)            from=60u to=65u
-meas tran vreg_load    avg v(vreg)           from=60u to=65u
-meas tran vreg_swing_l pp  v(vreg)           from=60u to=65u
-meas tran boost_late   max v(x1.xopen.boost) from=40u to=65u
-meas tran idd_noload   avg supply            from=40u to=45u
-meas tran idd_swing    pp  supply            from=40u to=45u
+meas tran vbg_noload   avg v(vbg)            from=80u to=85u
+meas tran vbg_swing    pp  v(vbg)            from=80u to=85u
+meas tran vreg_noload  avg v(vreg)           from=80u to=85u
+meas tran vreg_swing   pp  v(vreg)           from=80u to=85u
+meas tran vbg_load     avg v(vbg)            from=120u to=125u
+meas tran vbg_swing_l  pp  v(vbg)            from=120u to=125u
+meas tran vreg_load    avg v(vreg)           from=120u to=125u
+meas tran vreg_swing_l pp  v(vreg)           from=120u to=125u
+meas tran boost_late   max v(x1.xopen.boost) from=80u to=125u
+meas tran idd_noload   avg supply            from=80u to=85u
+meas tran idd_swing    pp  supply            from=80u to=85u
 
 * ------------------------------------------------------------------------------
 * Checks

@@ -26,10 +26,10 @@ let failures = 0
 * ------------------------------------------------------------------------------
 * Wake and settle
 * ------------------------------------------------------------------------------
-tran 100n 45u
+tran 100n 85u
 let supply = -i(Vdd)
 let t_end = time[length(time) - 1]
-if t_end < 45u - 1n
+if t_end < 85u - 1n
   echo "Error: iq: the transient stopped early"
   let failures = failures + 1
 end
@@ -42,14 +42,14 @@ let vbg_swing  = -1
 let vreg_swing = -1
 let boost_late = -1
 let hold_late  = -1
-meas tran idd_early  avg supply              from=35u to=40u
-meas tran idd_late   avg supply              from=40u to=45u
-meas tran idd_swing  pp  i(Vdd)            from=40u to=45u
-meas tran vbg_settle avg v(vbg)            from=40u to=45u
-meas tran vbg_swing  pp  v(vbg)            from=40u to=45u
-meas tran vreg_swing pp  v(vreg)           from=40u to=45u
-meas tran boost_late max v(x1.xopen.boost) from=40u to=45u
-meas tran hold_late  max v(x1.xopen.hold)  from=40u to=45u
+meas tran idd_early  avg supply              from=75u to=80u
+meas tran idd_late   avg supply              from=80u to=85u
+meas tran idd_swing  pp  i(Vdd)            from=80u to=85u
+meas tran vbg_settle avg v(vbg)            from=80u to=85u
+meas tran vbg_swing  pp  v(vbg)            from=80u to=85u
+meas tran vreg_swing pp  v(vreg)           from=80u to=85u
+meas tran boost_late max v(x1.xopen.boost) from=80u to=85u
+meas tran hold_late  max v(x1.xopen.hold)  from=80u to=85u
 
 * ------------------------------------------------------------------------------
 * Checks

@@ -29,9 +29,11 @@ let failures = 0
 * The step is held to 10 ns, as in the startup testbench. HOLD releases the
 * pass gate while every HBT still carries no current, and with 100 or 20 ns
 * steps some samples stopped there with 'timestep too small' on Q10 or Q11.
-tran 100n 50u 0 10n
+* VBG is read at 70 to 75 us, because the weak DC path of the pre-regulator
+* left one sample still moving by 0.105 mV at 45 to 50 us.
+tran 100n 75u 0 10n
 let t_end = time[length(time) - 1]
-if t_end < 50u - 1n
+if t_end < 75u - 1n
   echo "Error: mismatch: the transient stopped early"
   let failures = failures + 1
 end
@@ -39,9 +41,9 @@ end
 let vbg_settle = -1
 let vbg_swing  = -1
 let boost_late = -1
-meas tran vbg_settle avg v(vbg)            from=45u to=50u
-meas tran vbg_swing  pp  v(vbg)            from=45u to=50u
-meas tran boost_late max v(x1.xopen.boost) from=45u to=50u
+meas tran vbg_settle avg v(vbg)            from=70u to=75u
+meas tran vbg_swing  pp  v(vbg)            from=70u to=75u
+meas tran boost_late max v(x1.xopen.boost) from=70u to=75u
 
 * ------------------------------------------------------------------------------
 * Checks

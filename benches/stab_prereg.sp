@@ -44,7 +44,7 @@ Ii     0    gate   dc 0 ac 0
 * The macro has one operating point: the start-up's weak PFB pull-down
 * (huira_startup, XMG7 and XMG8) keeps the zero-current state from being one.
 * Newton still failed from rough guesses at some corners, so signoff runs
-* this deck through benches/loop_gain.py, which replaces the nodeset below
+* this deck through benches/settled.py, which replaces the nodeset below
 * with every node of a settled power-up of the same circuit. The nodeset
 * below serves a direct run of the deck. The point is checked before the
 * sweeps.

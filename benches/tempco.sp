@@ -19,8 +19,10 @@ Cvbg   vbg  0      2p
 Creg   vreg 0      100p
 Iload  vreg 0      0
 
-* The macro also has a zero-current state, so the operating point is steered
-* onto the working one and compared with a settled transient.
+* signoff runs this deck through benches/settled.py, which replaces the
+* nodesets below with every node of a settled power-up of the same circuit;
+* they serve a direct run of the deck. The operating point is still compared
+* with a settled transient.
 .nodeset v(vbg)=1.20 v(x1.xopen.vl)=2.18 v(x1.xopen.n1)=1.20 v(x1.xopen.n2)=1.20
 .nodeset v(x1.xopen.xcore.vb)=1.03 v(x1.xopen.ve)=0.45 v(x1.xopen.xcore.x)=0.46
 

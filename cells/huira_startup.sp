@@ -49,12 +49,15 @@ XML4 T    STB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XML5 LW   STB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 
 * FLAGB, set high by HOLD through BUP and cleared by T. The 12 nA sink ends
-* the pull-down after about 25 us even if the limiter never trips, and the
+* the pull-down after about 25 us even if the limiter never trips; it is
+* switched off with BUP, because in power-down its gate G1 floats to VDD
+* while XMF1p holds FLAGB high, and it then drew 3 uA. The
 * STB branch holds FLAGB low once BOOST has fallen. No positive feedback is
 * used, so the operating point has one solution.
 XMF1p FLAGB BUP   VDD VDD sg13_hv_pmos w=1u   l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 XMF1n FLAGB T     VSS VSS sg13_hv_nmos w=1u   l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
-XMF2n FLAGB G1    VSS VSS sg13_hv_nmos w=0.5u l=40u  as=0.3p ad=0.3p ps=2.2u pd=2.2u  $ 1/80 of G1, about 12 nA
+XMF2n FLAGB G1    FS2 VSS sg13_hv_nmos w=0.5u l=40u  as=0.3p ad=0.3p ps=2.2u pd=2.2u  $ 1/80 of G1, about 12 nA
+XMF6n FS2   BUP   VSS VSS sg13_hv_nmos w=0.5u l=2u   as=0.3p ad=0.3p ps=2.2u pd=2.2u  $ off in power-down, where G1 floats to VDD and XMF1p holds FLAGB high
 XMF4n FLAGB STB   FS  VSS sg13_hv_nmos w=0.5u l=2u   as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XMF5n FS    BUP   VSS VSS sg13_hv_nmos w=0.5u l=2u   as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XCF   FLAGB VSS   cap_cmim w=12u l=12u                                                $ 0.22 pF, 25 us on the sink alone

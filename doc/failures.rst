@@ -295,8 +295,10 @@ causes were found, each in a single case:
 The start-up now has a weak PFB pull-down (XMG7 and XMG8, about 60 nA from
 the G1 reference) gated by the core-current sense, so the zero-current state
 is no operating point and costs nothing once the core runs (BOOST then
-switches G1 off). The three testbenches run through benches/loop_gain.py:
-it settles an 80 us power-up of the same circuit, gives every node of its last
+switches G1 off). The three testbenches, and line, psrr and tempco, which met the same failure
+(line at ss_cold ran for 14 minutes in the transient fallback), run through
+benches/settled.py:
+it settles a 60 us power-up of the same circuit, gives every node of its last
 point as a nodeset with a 1e-21 F anchor that makes the node known to the
 nodeset parser, tries the KLU solver with a stronger pivot threshold first, and
 voids the run on any error, unknown nodeset or transient operating point.
@@ -304,7 +306,7 @@ voids the run on any error, unknown nodeset or transient operating point.
 4.10 Power-up transient at ss_cold
 ----------------------------------
 
-The settling power-up of benches/loop_gain.py takes 3.5 to 7.5 minutes at
+The settling power-up of benches/settled.py takes 3.5 to 7.5 minutes at
 ss_cold with the extracted core, for about 1300 time points, against 30 to
 60 s at tt and ff_hot. A looser reltol (1e-3) or a maximum step of 10, 20 or
 50 ns did not shorten it. The cause was not found; the runs are kept at that
@@ -313,38 +315,65 @@ cost.
 5. Open failures
 ================
 
-The failures below are open, and each stands in signoff/pending with its
-figure from the whole run of 2026-12-25.
+The failures below are open. Each stands in signoff/pending with its figure
+from the whole run named in the README, with the core extracted.
 
-5.1 Second wake at ss_cold
---------------------------
+5.1 Wake-up at ss_cold
+----------------------
 
-The second wake-up at ss_cold takes 21.3 us against 20 us. The start-up
-chatters after PD is released, and the pre-regulator rings while MP50 is off,
-which is the conditionally stable loop of 2.4 seen in a transient.
+With the pre-regulator and start-up of 2.5 and 2.6, the wake at ss_cold is
+the one binding row still missed. The run on the extracted core showed two
+mechanisms:
 
-5.2 Collector-emitter voltage during start-up
----------------------------------------------
+* the rail follows VL while BOOST is high, to 1.58 V when VL overshoots at
+  the limiter's trip, and then settles only through the 5.5 uA bleed and the
+  OTA (first wake after the ramp: 23.1 us);
+* when PD is asserted for 1 us from the settled state, the VL limiter trips
+  while VBG is still near 0.9 V, because its threshold is VBG + VSG + 0.1 V;
+  the pull-down then ends with VL near 1.55 V, the core is starved until the
+  weak DC path lifts VL, and VL overshoots to 2.46 V when it does.
 
-The start-up pull-down on GATE opens MP20 fully while the core recovers from
-its zero-current state, so VL reaches 3.1 V at tt and 3.3 V at ff_hot and N2
-follows it (VCE of Q11 1.60 and 1.84 V). On the second wake at ff_hot, N2
-spikes to a VCE of 1.66 V when PD is released. The version in 2.4, which
-pulls PFB and kicks VL, kept VCE at or below 1.45 V in the wake testbench.
+Attempt 1 tied the LDO's pass gate to VL while BOOST was high (a PMOS from
+the pass gate to VL, driven by an inverter of BOOST), so that the rail stayed
+off until the start-up ended and then rose at the OTA's tail current over Cc.
+In the wake testbench at ss_cold it brought the first wake from 23.1 to
+15.5 us and the 10 us ramp with PD low from 21.4 to 18.2 us, but the wake
+after a 1 us PD pulse from the settled state took 22.0 us (the second
+mechanism above, which a limiter threshold that does not follow VBG would
+address), VCE rose from 1.29 to 1.41 V, and the startup testbench's
+operating point at ss_cold no longer converged. It is not in the design. The
+row stays open with the figure of the whole run.
 
-5.3 LDO gain margin at ss_cold and 100 uA
------------------------------------------
+5.2 Supply current at ff_hot
+----------------------------
 
-The LDO loop has 6.3 dB of gain margin at ss_cold with 100 uA, with its phase
-passing -180 degrees in the MHz range. With the 72u x 72u C_VL of the
-pre-regulator version in 2.4 it was 27 dB.
+The iq row holds at tt (19.8 uA), but the specification's first paragraph
+says that the macro draws at most 30 uA, and the dc testbench prints
+33.8 uA at ff_hot. A breakdown of that run at ff_hot (ammeters in each
+block's supply pins, schematic blocks with the extracted core) gave: core
+16.5 uA from VL, LDO 6.2 uA from VL (mostly the 5.5 uA rppd bleed) and
+5.1 uA from VDD (OTA tail and bias), pre-regulator overhead 2.4 uA, bias
+master 1.7 uA, start-up 1.9 uA. The core's share grows with temperature and
+the rhigh bcs corner (its current is VT ln 4 over R11), so the remaining
+4 uA would have to come from the LDO's bias, which sets its margins. No
+attempt has been made yet; the figure stays open.
 
-5.4 VBG supply rejection
+5.3 VBG supply rejection
 ------------------------
 
-VBG rejects VDD by 33.9, 27.8 and 41.0 dB at 100 kHz at tt, ss_cold and
-ff_hot, against the 40 dB of the stretch row. It gates nothing, and the row is
-held to the extracted core once that exists.
+VBG's rejection of VDD at 100 kHz fell to 11 to 17 dB with the weak DC path
+of 2.5 (it was 28 to 41 dB with the conditionally stable pre-regulator), as
+the review of the change expected (design review, row C9). The row is a
+stretch row and gates nothing.
+
+5.4 Power-down current during the ramp
+--------------------------------------
+
+In the first whole run of this design the power-down current was 2.2 to
+7.1 uA: the 12 nA sink on FLAGB has its gate on G1, which floats to VDD in
+power-down while XMF1p holds FLAGB high. The sink is now switched by BUP
+(XMF6n), and pd at tt gives 0.12 uA at -40 C, read during the supply ramp
+with PD high; it was 0.005 uA before the start-up of 2.6. The row holds.
 
 6. Drawn core
 =============

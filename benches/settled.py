@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Run a loop-gain testbench from the settled state of a power-up.
+"""Run a small-signal or DC testbench from the settled state of a power-up.
 
-usage: python3 benches/loop_gain.py benches/stab_NAME.sp
+usage: python3 benches/settled.py benches/NAME.sp
 
 signoff runs this as a command bench, once for each corner and load, with
 SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. The testbench deck is
@@ -10,12 +10,12 @@ run twice in SIGNOFF_DIR:
 1. settle.sp: the deck's circuit with its supply ramp and PD held low, as a
    transient of SETTLE_US, written out at its last time point;
 2. loopN.sp: the same circuit with every node of that last point as a
-   .nodeset, followed by the deck's own .control block (operating point,
-   checks and Tian's two AC runs) and its margins. Up to four solver
-   settings are tried (SOLVERS); the first clean run is printed.
+   .nodeset, followed by the deck's own .control block (its operating point
+   and checks, then its DC, AC or temperature sweeps and transient). Up to
+   four solver settings are tried (SOLVERS); the first clean run is printed.
 
-Newton then starts from the settled working point, so the small-signal
-analysis does not depend on a guessed operating point. The script prints
+Newton then starts from the settled working point, so the analyses do not
+depend on a guessed operating point. The script prints
 what the second run prints, and exits non-zero if either run reports an
 error, or if ngspice fell back to a transient operating point, whose AC
 loop gain was found to be wrong (see the design failures, section 4.9).
@@ -27,7 +27,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-SETTLE_US = 80
+SETTLE_US = 60
 # lines that void a run: errors, aborted analyses, unknown nodes of a nodeset,
 # and the transient operating point, whose AC loop gain was found wrong
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|"
@@ -42,7 +42,7 @@ STANDARD = {"HEADER", "NETLIST", "DIR", "SEED", "CORNER", "PROCESS", "VDD",
 
 
 def fail(message):
-    print(f"loop_gain: error, {message}")
+    print(f"settled: error, {message}")
     sys.exit(1)
 
 
@@ -112,7 +112,7 @@ def nodeset_lines(voltages, fixed):
     VBIC and r3_cmc models) touch, with the warning 'Nodeset on non-existent
     node'. Each node therefore gets its own card and a 1e-21 F capacitor to
     ground, which makes the node known to the nodeset parser and adds 6 pS at
-    1 GHz, nothing that the loop gain sees.
+    1 GHz, nothing that the analyses see.
     """
     cards = []
     names = [name for name in sorted(voltages) if name not in fixed and name != "0"]
@@ -149,7 +149,7 @@ def run(deck_path, log_path):
 
 def main(argv):
     if len(argv) != 2:
-        fail("usage: loop_gain.py DECK")
+        fail("usage: settled.py DECK")
     root = Path.cwd()
     deck = Path(argv[1])
     if not deck.is_file():
@@ -165,7 +165,7 @@ def main(argv):
     circuit = re.sub(r"^\.nodeset.*\n(\+.*\n)*", "", circuit + "\n",
                      flags=re.M | re.I)
     prologue = "\n".join([
-        f"* {deck.name} run by benches/loop_gain.py",
+        f"* {deck.name} run by benches/settled.py",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
     ])
@@ -196,7 +196,7 @@ def main(argv):
             control, ""]))
         output, problem = run(loop, folder / f"loop{attempt}.log")
         if problem is None:
-            print(f"loop_gain: operating point with '{options}', attempt {attempt}")
+            print(f"settled: operating point with '{options}', attempt {attempt}")
             sys.stdout.write(output)
             return 0
         reasons.append(f"'{options}': {problem}")
