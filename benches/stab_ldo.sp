@@ -28,10 +28,11 @@ X1     vdd 0 pd vbg vbg vreg vfb gate gate huira_open
 
 Cvbg   vbg  0      2p
 Creg   vreg 0      100p
-* The load current fades out below 0.6 V, so that the solver's source stepping
-* does not pull an unpowered rail below ground. At the working point it is
-* flat, exactly iload with no conductance, as a current sink.
-Bload  vreg 0      i = {iload}*min(1, max(0, v(vreg)/0.6))
+* The load is a plain current sink, exactly iload with no conductance at the
+* working point. In the settling power-up of benches/settled.py it is stepped
+* in at 40 to 45 us, after the rail is up; a behavioural sink that faded out
+* below 0.6 V made that transient crawl (design failures, section 4.10).
+Iload  vreg 0      dc {iload} pwl(0 0 40u 0 45u {iload})
 
 * ------------------------------------------------------------------------------
 * Loop probe

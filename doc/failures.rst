@@ -303,14 +303,18 @@ point as a nodeset with a 1e-21 F anchor that makes the node known to the
 nodeset parser, tries the KLU solver with a stronger pivot threshold first, and
 voids the run on any error, unknown nodeset or transient operating point.
 
-4.10 Power-up transient at ss_cold
-----------------------------------
+4.10 Crawling power-up transients
+---------------------------------
 
-The settling power-up of benches/settled.py takes 3.5 to 7.5 minutes at
-ss_cold with the extracted core, for about 1300 time points, against 30 to
-60 s at tt and ff_hot. A looser reltol (1e-3) or a maximum step of 10, 20 or
-50 ns did not shorten it. The cause was not found; the runs are kept at that
-cost.
+The settling power-up of benches/settled.py first took 3.5 to 10 minutes at
+some corners (ss_cold for all three loop-gain testbenches, tt for stab_core)
+against 30 to 60 s at the others, and a looser reltol (1e-3) or a maximum
+step of 10, 20 or 50 ns did not shorten it. The cause was the behavioural
+load of 4.2, a B source whose current fades out below 0.6 V: with it removed
+the stab_core power-up at tt took 29 s instead of over 10 minutes. Source
+stepping no longer needs the fade, since Newton starts from the settled
+point, so the loop-gain testbenches now load the rail with a plain current
+sink, stepped in at 40 to 45 us of the power-up.
 
 5. Open failures
 ================

@@ -9,19 +9,23 @@ power-down pin (PD) and wakes up within 20 us.
 
 A self-biased Brokaw core generates the bandgap voltage at the HBT bases
 (about 1.02 V, the zero-TC point of npn13G2), and a follower with an rhigh
-divider lifts it to VBG. The core runs from a local supply VL that a
-pre-regulator derives from VDD. The pre-regulator sets VL so that the mirror
-node N2 sits at VBG, so both HBT collectors sit at VBG and the Early effect
-drops out of VBG. The output LDO regulates VREG to VBG from VL. A gated rhigh
-bias feeds the pre-regulator and the LDO, and a start-up block takes the core
-out of its zero-current state.
+divider (9 over 54 units) lifts it to VBG. The core runs from a local supply
+VL that a pre-regulator derives from VDD. The pre-regulator sets VL so that
+the mirror node N2 sits at VBG, so both HBT collectors sit at VBG and the
+Early effect drops out of VBG. Its DC path is kept weak and VL is damped by
+C_VL, because the output LDO loads VL with a pole pair (design failures 2.5).
+The output LDO regulates VREG to VBG from VL, with a fixed rppd bleed. A gated
+rhigh bias feeds the pre-regulator and the LDO. The start-up holds the pass
+gate in power-down, pulls PFB down after PD release until VL first reaches
+its limit, kicks N1, VBG and VL, and takes the core out of its zero-current
+state.
 
 ```
  VDD ─┬───────────────┬────────────────────────────────┬──────────────┐
       │               │                                │              │
   PD ─┤  huira_bias   ├─ IB_PRE, IB_LDO, IB_SU         │              │
       └───────────────┘                                │              │
-      ┌───────────────┐  GATE  ┌───────────────┐  VL  ┌┴────────────┐ │
+      ┌───────────────┐  PFB   ┌───────────────┐  VL  ┌┴────────────┐ │
       │ huira_startup ├───────►│ huira_prereg  ├──┬──►│ huira_core  │ │
       │ sense, HOLD,  │◄── N2 ─┤ MP20, M24:M25,│◄─┼N2─┤ Q10, Q11,   │ │
       │ BOOST, kick   ├─ KICK ─┼───────────────┼──┼──►│ follower,   ├─┼─► VBG
