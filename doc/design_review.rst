@@ -8,8 +8,11 @@ huira design review table
 The architecture was reviewed against the specification before the circuit
 was designed. Each finding below is listed under its number in that review,
 with the fix as built in the schematic and the run that shows it. Every figure
-is from the schematic, simulated by ``signoff run signoff/huira.toml`` (run
-of 2026-12-25 with the sources of this commit), at the corner named.
+in sections 1 and 2 is from the schematic, simulated by ``signoff run
+signoff/huira.toml`` in the whole run of the first complete design, before the
+pre-regulator and start-up of the design failures 2.5 and 2.6 and before the
+core was drawn. The present figures of every row are in the README's results
+table, and sections 3 and 4 point to them.
 
 .. list-table::
    :header-rows: 1
@@ -103,8 +106,8 @@ the same run.
      - huira_startup has the IB_SU port, and BOOST scales only IB_LDO. The wake testbench voids its figures when BOOST is still high at the end of any wake-up
      - wake, all corners: BOOST low at the end of all four wake-ups, figures printed
 
-3. Findings of the review of the closing run
-============================================
+3. Findings of a review run of the whole macro
+=============================================
 
 A review run of the whole macro on the schematic, before the pre-regulator
 and start-up of the design failures 2.5 and 2.6 were built, found the cases
@@ -135,7 +138,7 @@ table, with the core extracted, unless the row says otherwise.
    * - P4
      - Over 99 samples of the seed 20261225 the mean was 1.2103 V, only 1.3 sigma below the +1.5 % edge, and one sample stopped with 'timestep too small' in Q10
      - The divider goes from 10/56 to 9/54 rhigh units, which centres VBG at tt near 1.199 V, and the mismatch transient holds a 10 ns maximum step
-     - dc at tt: see vbg_typical; mismatch with 100 samples of the seed 20261225: figures in the closing record of this work
+     - dc at tt: see vbg_typical; mismatch with 100 samples of the seed 20261225 (signoff sim signoff/huira.toml mismatch --samples 100 --seed 20261225, extracted core): sample 612250004 runs to the end, VBG 1196.8 mV; the run was stopped for run time after 7 of the 100 samples had finished, whose mean is 1194.5 mV and sigma 4.4 mV; the CI seed's 30 samples are in the README
    * - P5
      - The supply current at ff_hot was 51.9 uA, because the LDO bleed and bias followed the rhigh master
      - The bleed is a fixed rppd string from the rail (4 x 55 kohm), so it follows VBG and the rppd sheet only; dc prints idd_ua at every corner

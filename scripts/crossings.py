@@ -183,8 +183,9 @@ def generated(run):
              "The crossings are defined in the table below.", ""]
     lines += corner_table(definitions)
     lines += ["", "1.2 Results", "-----------", "",
-              f"The results below are from the {netlist} netlists of every block, in one run on",
-              f"{date} made with the command below.",
+              "The results below are from one run with the Brokaw core extracted from its",
+              "drawn layout and the other blocks from their schematics (signoff's values.csv",
+              f"labels them {netlist}), made on {date} with the command below.",
               "", "::", "", f"   {text}", "",
               "Each row of the limits that holds at every corner is listed under its testbench.", ""]
     lines += table
