@@ -309,12 +309,16 @@ voids the run on any error, unknown nodeset or transient operating point.
 The settling power-up of benches/settled.py first took 3.5 to 10 minutes at
 some corners (ss_cold for all three loop-gain testbenches, tt for stab_core)
 against 30 to 60 s at the others, and a looser reltol (1e-3) or a maximum
-step of 10, 20 or 50 ns did not shorten it. The cause was the behavioural
+step of 10, 20 or 50 ns did not shorten it. One cause was the behavioural
 load of 4.2, a B source whose current fades out below 0.6 V: with it removed
 the stab_core power-up at tt took 29 s instead of over 10 minutes. Source
 stepping no longer needs the fade, since Newton starts from the settled
 point, so the loop-gain testbenches now load the rail with a plain current
-sink, stepped in at 40 to 45 us of the power-up.
+sink, stepped in at 40 to 45 us of the power-up. The stab_ldo power-up at
+ss_cold still took about 21 and 23 minutes at its two loads in the whole run
+named in the README. Its cause was not found; a single run of stab_ldo at
+ss_cold with the behavioural sink put back finished both loads within
+3 minutes with the same figures, but that change is not in the design.
 
 5. Open failures
 ================

@@ -49,9 +49,10 @@ The pins are listed below.
 
 ## 2. Results
 
-All figures below come from one whole run of `signoff run signoff/huira.toml -j 8`
-and `signoff run signoff/huira_core.toml` on the cells, layout and
-testbenches of this commit (2026-12-25), named "whole run" in the tables.
+All figures below come from one whole run of `make check` (`signoff run
+signoff/huira.toml` and `signoff run signoff/huira_core.toml`), the one that
+`.ci/run` made in a fresh clone of the sources of this commit on 2026-12-25,
+named "whole run" in the tables.
 The Brokaw core is drawn (layout/huira_core.py) and every row of the macro is
 simulated with the core extracted by Magic; the other four blocks are
 schematics with estimated wire loads. signoff's values.csv labels every
@@ -61,7 +62,33 @@ temperatures, the worst one is given with its condition. Rows that are missed
 are listed with their reasons in signoff/pending, and the design review table
 in doc/design_review.rst gives the figures behind each review finding.
 
-@@TABLE@@
+| row | figure | tt | ss_cold | ff_hot | limit | met | source, run |
+|---|---|---|---|---|---|---|---|
+| vbg_typical | dc.vbg_v | 1.199 | – | – | 1.182 to 1.218 V | met | extracted core, whole run |
+| vbg_corners | dc.vbg_v | 1.199 | 1.200 | 1.203 | 1.164 to 1.236 V | met | extracted core, whole run |
+| rail_corners | dc.rail_error_pct | 0.0462 | 0.076 | 0.469 | ≤ 3 % | met | extracted core, whole run |
+| vbg_tc | tempco.tc_ppm | 23.2 | 38.3 | 25.9 | ≤ 60 ppm/C | met | extracted core, whole run |
+| vbg_mismatch_sigma | mismatch.vbg_mv | 6.35 (σ of 30 samples, mean 1196.97 mV) | – | – | ≤ 8 mV | met | extracted core, whole run |
+| vbg_line_reg | line.vbg_delta_mv | 0 | 0 | 0.005 | ≤ 1 mV | met | extracted core, whole run |
+| prereg_headroom | line.vdd_min_v | 2.800 | 2.800 | 2.800 | ≤ 2.95 V | met | extracted core, whole run |
+| vbg_psrr_100k | psrr.vbg_psrr_100k_db | 13.3 | 11.0 | 17.0 | ≥ 40 dB | **missed** (stretch) | extracted core, whole run |
+| iq | iq.idd_ua | 19.8 | – | – | ≤ 30 uA | met | extracted core, whole run |
+| pd_current | pd.idd_ua | 0.12 (temp=-40) | 0.245 (temp=-40) | 0.0304 (temp=-40) | ≤ 0.5 uA | met | extracted core, whole run |
+| wake_time | wake.t_ready_us | 15.7 | 23.0 | 14.8 | ≤ 20 us | **missed** | extracted core, whole run |
+| wake_vce_max | wake.vce_max_v | 1.173 | 1.292 | 1.117 | ≤ 1.5 V | met | extracted core, whole run |
+| startup_vbg | startup.vbg_v | 1.199 | 1.200 | 1.203 | ≥ 1.164 V | met | extracted core, whole run |
+| startup_vce_max | startup.vce_max_v | 1.308 | 1.243 | 1.156 | ≤ 1.5 V | met | extracted core, whole run |
+| load_undershoot | load.undershoot_mv | 93.0 | 105.2 | 81.9 | ≤ 150 mV | met | extracted core, whole run |
+| core_phase_margin | stab_core.phase_margin_deg | 88.7 | 86.3 | 75.7 | ≥ 45 deg | met | extracted core, whole run |
+| core_gain_margin | stab_core.gain_margin_db | 30.1 | 34.5 | 21.0 | ≥ 10 dB | met | extracted core, whole run |
+| prereg_phase_margin | stab_prereg.phase_margin_deg | 71.7 (iload=100u) | 66.0 (iload=100u) | 77.8 (iload=100u) | ≥ 45 deg | met | extracted core, whole run |
+| prereg_gain_margin | stab_prereg.gain_margin_db | 36.5 (iload=100u) | 35.9 (iload=100u) | 37.2 (iload=100u) | ≥ 10 dB | met | extracted core, whole run |
+| ldo_phase_margin | stab_ldo.phase_margin_deg | 56.0 (iload=0) | 66.3 (iload=0) | 46.2 (iload=0) | ≥ 45 deg | met | extracted core, whole run |
+| ldo_gain_margin | stab_ldo.gain_margin_db | 27.0 (iload=100u) | 24.7 (iload=100u) | 30.6 (iload=100u) | ≥ 10 dB | met | extracted core, whole run |
+| model_agreement | model.vbg_error_mv | – | – | – | ≤ 2 mV | not built | – |
+| noise_0p1_10hz | model.noise_0p1_10hz_uvrms | – | – | – | ≤ 10 uVrms | not built (stretch) | – |
+
+| dc.idd_ua (supply current, no row) | dc.idd_ua | 19.8 | 13.0 | 33.8 | specification: at most 30 uA | **missed** at ff_hot | extracted core, whole run |
 
 The drawn core is listed below, from `signoff run signoff/huira_core.toml`
 (whole run) and the project's rule script scripts/layout_rules.py, which
@@ -83,7 +110,11 @@ The corner crossings (ss at 3.0 V and -40 C with res and cap at bcs, ff at
 3.6 V and 105 C with res and cap at wcs, ff at 3.0 V and 105 C) are tabulated
 in doc/crossings.rst with the command that made them.
 
-@@TIMES@@
+That `.ci/run` took 35 min 34 s of wall time and 150 min of CPU time on 8
+cores; signoff's spec check took 1998 s of it. Its longest runs were the two
+stab_ldo cases at ss_cold, whose settling power-up crawled for about 21 and
+23 minutes (design failures 4.10), which is over the 30 minutes that CI aims
+at for the whole run.
 
 ## 3. Use
 
