@@ -87,7 +87,6 @@ in doc/design_review.rst gives the figures behind each review finding.
 | ldo_gain_margin | stab_ldo.gain_margin_db | 27.0 (iload=100u) | 24.7 (iload=100u) | 30.6 (iload=100u) | ≥ 10 dB | met | extracted core, whole run |
 | model_agreement | model.vbg_error_mv | – | – | – | ≤ 2 mV | not built | – |
 | noise_0p1_10hz | model.noise_0p1_10hz_uvrms | – | – | – | ≤ 10 uVrms | not built (stretch) | – |
-
 | dc.idd_ua (supply current, no row) | dc.idd_ua | 19.8 | 13.0 | 33.8 | specification: at most 30 uA | **missed** at ff_hot | extracted core, whole run |
 
 The drawn core is listed below, from `signoff run signoff/huira_core.toml`
