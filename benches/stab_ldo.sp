@@ -28,11 +28,12 @@ X1     vdd 0 pd vbg vbg vreg vfb gate gate huira_open
 
 Cvbg   vbg  0      2p
 Creg   vreg 0      100p
-* The load is a plain current sink, exactly iload with no conductance at the
-* working point. In the settling power-up of benches/settled.py it is stepped
-* in at 40 to 45 us, after the rail is up; a behavioural sink that faded out
-* below 0.6 V made that transient crawl (design failures, section 4.10).
-Iload  vreg 0      dc {iload} pwl(0 0 40u 0 45u {iload})
+* The load current fades out below 0.6 V, so that the rail is not pulled
+* below ground before it is up. At the working point it is flat, exactly iload
+* with no conductance, as a current sink. With it the settling power-up of
+* benches/settled.py runs in minutes at ss_cold, where the plain sink of the
+* other loop-gain testbenches made it crawl (design failures, section 4.10).
+Bload  vreg 0      i = {iload}*min(1, max(0, v(vreg)/0.6))
 
 * ------------------------------------------------------------------------------
 * Loop probe

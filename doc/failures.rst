@@ -315,10 +315,10 @@ the stab_core power-up at tt took 29 s instead of over 10 minutes. Source
 stepping no longer needs the fade, since Newton starts from the settled
 point, so the loop-gain testbenches now load the rail with a plain current
 sink, stepped in at 40 to 45 us of the power-up. The stab_ldo power-up at
-ss_cold still took about 21 and 23 minutes at its two loads in the whole run
-named in the README. Its cause was not found; a single run of stab_ldo at
-ss_cold with the behavioural sink put back finished both loads within
-3 minutes with the same figures, but that change is not in the design.
+ss_cold then took about 21 and 23 minutes at its two loads. With the
+behavioural sink put back in stab_ldo alone, both loads finished within
+3 minutes with the same figures, so stab_ldo keeps it. Why the same sink
+makes one testbench crawl and not another was not found.
 
 5. Open failures
 ================
