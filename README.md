@@ -109,11 +109,10 @@ The corner crossings (ss at 3.0 V and -40 C with res and cap at bcs, ff at
 3.6 V and 105 C with res and cap at wcs, ff at 3.0 V and 105 C) are tabulated
 in doc/crossings.rst with the command that made them.
 
-That `.ci/run` took 35 min 34 s of wall time and 150 min of CPU time on 8
-cores; signoff's spec check took 1998 s of it. Its longest runs were the two
-stab_ldo cases at ss_cold, whose settling power-up crawled for about 21 and
-23 minutes (design failures 4.10), which is over the 30 minutes that CI aims
-at for the whole run.
+That `.ci/run` took 17 min 40 s of wall time and 120 min of CPU time on 8
+cores; signoff's spec check took 932 s of it. An earlier fresh-clone run, with
+a plain load sink in stab_ldo, gave the same figures but took 35 min 34 s,
+because that testbench's power-up crawled at ss_cold (design failures 4.10).
 
 ## 3. Use
 
