@@ -2,8 +2,11 @@ huira core bench
 * ==============================================================================
 * core.sp -- VBG of the Brokaw core alone
 * ==============================================================================
-* VL comes from a local 2.25 V source through 1 kohm, near the level that the
-* pre-regulator gives, so the core runs on the same headroom as in the macro.
+* VL comes from the corner's VDD through a 33.3k/100k divider, 0.75 VDD behind
+* 25 kohm. The core's own current (4 to 17 uA over the corners) then holds VL
+* at 2.14 to 2.28 V, where the core's VBG comes within 6 mV of the macro's
+* dc.vbg_v, so the core runs on about the headroom that the pre-regulator
+* gives it and sees the corner's supply through a real source impedance.
 * VBGS is joined to VBG as the top level does. The core also has a
 * zero-current state, so the operating point is steered with nodesets and
 * checked before VBG is printed.
@@ -11,8 +14,9 @@ huira core bench
 * ------------------------------------------------------------------------------
 * Supply and load
 * ------------------------------------------------------------------------------
-Vl     supply 0    dc 2.25
-Rl     supply vl   1k
+Vdd    supply 0    dc {vdd}
+Ra     supply vl   33.3k
+Rb     vl     0    100k
 
 X1     vl vbg vbg n2 ve n1 0 huira_core
 
@@ -31,7 +35,8 @@ let il_op    = -1
 op
 let vbg_op = v(vbg)
 let vb_op  = v(x1.vb)
-let il_op  = (v(supply) - v(vl))/1k
+let il_op  = (v(supply) - v(vl))/33.3k - v(vl)/100k
+echo "core: VL $&v(vl) V"
 echo "core: working point VBG $&vbg_op V, VB $&vb_op V, core current $&il_op A"
 
 * ------------------------------------------------------------------------------

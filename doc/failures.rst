@@ -410,9 +410,12 @@ already hold; it is left in as extracted. With the pre-regulator of 2.5 and
 6.3 Supply of the core testbench
 --------------------------------
 
-The core testbench feeds VL from a local 2.25 V source through 1 kohm, as
-the pre-regulator does in the macro, so it never uses the corner's VDD.
-signoff refuses the core_vbg row of the locked limits for that, and asks for
-a reason in the row itself, which is locked. The row stays open in
-signoff/pending with a reason that starts with 'tool:'; the macro's dc
-testbench, which simulates the extracted core at every corner, stands in.
+The core testbench first fed VL from a fixed 2.25 V source through 1 kohm,
+so it never used the corner's VDD, and signoff refused the core_vbg row for
+that. The testbench now feeds VL from the corner's VDD through a 33.3k/100k
+divider (0.75 VDD behind 25 kohm). The core's own current then holds VL at
+2.14 to 2.28 V, and `signoff run signoff/huira_core.toml` gives core.vbg_v
+1.2006 / 1.1998 / 1.2082 V at tt / ss_cold / ff_hot on the extracted core.
+The core alone is sensitive to VL because the mirror's drains are balanced
+only when the pre-regulator holds N2 at VBG: with VL 2.52 V at ff_hot (a
+13.3k/40k divider) the same testbench gave 1.2537 V.

@@ -101,7 +101,7 @@ The drawn core is listed below, from `signoff run signoff/huira_core.toml`
 | LU.b, worst N+ to tie distance | 8.25 um (limit 20 um) | drawn core, `make build` |
 | M1.e, least space beside a wide Metal1 line | 1.100 um (limit 0.22 um) | drawn core, `make build` |
 | Mn.e, least space beside a wide Metal2 to Metal5 line | 0.450 um (limit 0.24 um) | drawn core, `make build` |
-| core_vbg (core alone, local 2.25 V supply) | not judged: see signoff/pending | – |
+| core_vbg (core alone, fed from VDD through 25 kohm), tt / ss_cold / ff_hot | 1.2006 / 1.1998 / 1.2082 V (limits 1.164 to 1.236 V) | extracted core, `signoff run signoff/huira_core.toml` |
 
 ![drawn core](doc/huira_core_layout.png)
 
