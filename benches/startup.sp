@@ -34,6 +34,11 @@ Creg   vreg 0      100p
 .ic v(vbg)=0 v(x1.xopen.n1)=0 v(x1.xopen.xcore.vb)=0 v(x1.xopen.ve)=0
 +   v(x1.xopen.xcore.e11)=0 v(x1.xopen.xcore.x)=0 v(x1.xopen.vl)=2.2
 
+* The forced operating point at ss, 3.0 V, -40 C with res and cap at bcs
+* fails with the default pivot tolerance (gmin and source stepping both give
+* up), and converges with a larger one.
+.options pivrel=1e-2
+
 .control
 save v(vbg) v(vreg) v(x1.xopen.vl) v(x1.xopen.boost) v(x1.xopen.n1)
 +    v(x1.xopen.ve) v(x1.xopen.n2) v(x1.xopen.xcore.e11)

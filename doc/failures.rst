@@ -270,6 +270,15 @@ VBG jumped to 1.8 V within 1 us, so that was not the zero-current state. The
 testbench starts VBG, N1, VB, VE, E11 and X at 0 V with VL at 2.2 V, leaves
 N2 to the clamp, and voids the run unless VBG and VE start near zero.
 
+At the crossing ss_cold_bcs (ss, 3.0 V, -40 C, res and cap at bcs) that
+forced operating point did not converge: gmin and source stepping gave up and
+ngspice's transient fallback stopped with 'timestep too small'. With a pivot
+tolerance of 1e-2 (`.options pivrel=1e-2` in the testbench) it converges
+there, VBG recovers to 1.212 V with VCE at most 1.302 V, and the three
+corners give the same figures as before (`signoff sim signoff/huira.toml
+startup`, extracted core: 1.1988 / 1.1998 / 1.2030 V, VCE 1.308 / 1.243 /
+1.156 V at tt / ss_cold / ff_hot).
+
 4.9 Operating point of the loop-gain testbenches
 ------------------------------------------------
 
