@@ -89,6 +89,12 @@ in doc/design_review.rst gives the figures behind each review finding.
 | noise_0p1_10hz | model.noise_0p1_10hz_uvrms | – | – | – | ≤ 10 uVrms | not built (stretch) | – |
 | dc.idd_ua (supply current, no row) | dc.idd_ua | 19.8 | 13.0 | 33.8 | specification: at most 30 uA | **missed** at ff_hot | extracted core, whole run |
 
+A longer mismatch run of another seed, `signoff sim signoff/huira.toml
+mismatch --samples 100 --seed 20261225` (extracted core, outside CI), gave
+100 of 100 samples with a sigma of 5.89 mV and a mean of 1197.32 mV, from
+1181.5 to 1211.8 mV. One sample of the 100 lies below the 1.182 V edge of
+1.5 % that the untrimmed yield counts against.
+
 The drawn core is listed below, from `signoff run signoff/huira_core.toml`
 (whole run) and the project's rule script scripts/layout_rules.py, which
 `make build` runs.
