@@ -34,6 +34,11 @@ Creg   vreg 0      100p
 .ic v(vbg)=0 v(x1.xopen.n1)=0 v(x1.xopen.xcore.vb)=0 v(x1.xopen.ve)=0
 +   v(x1.xopen.xcore.e11)=0 v(x1.xopen.xcore.x)=0 v(x1.xopen.vl)=2.2
 
+* KLU solves the forced point. With the default solver it passed dynamic gmin
+* stepping only by a narrow margin, and at ss_cold any small change to the
+* bias or the LDO mirror made it fail (design failures 4.11).
+.option klu
+
 .control
 save v(vbg) v(vreg) v(x1.xopen.vl) v(x1.xopen.boost) v(x1.xopen.n1)
 +    v(x1.xopen.ve) v(x1.xopen.n2) v(x1.xopen.xcore.e11)

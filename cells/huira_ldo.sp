@@ -7,8 +7,8 @@
 * ------------------------------------------------------------------------------
 * Bias mirror
 * ------------------------------------------------------------------------------
-xmp51  IB     IB     VDD  VDD  sg13_hv_pmos w=8u   l=2u   ng=2  as=2.72p ad=1.52p ps=17.4u pd=8.76u  $ two units, moderate inversion for tail headroom at 3.0 V
-xmp52  TAIL   IB     VDD  VDD  sg13_hv_pmos w=16u  l=2u   ng=4  as=4.24p ad=3.04p ps=26.1u pd=17.5u  $ four units, 2 uA tail
+xmp51  IB     IB     VDD  VDD  sg13_hv_pmos w=2u   l=2u   ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ half a unit on the 0.16 uA IB, so the tail costs little extra
+xmp52  TAIL   IB     VDD  VDD  sg13_hv_pmos w=16u  l=2u   ng=4  as=4.24p ad=3.04p ps=26.1u pd=17.5u  $ four units, 1.25 uA tail
 
 * ------------------------------------------------------------------------------
 * Error amplifier

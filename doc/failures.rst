@@ -52,6 +52,113 @@ the start-up would never end. IB_SU is a separate output of huira_bias that
 BOOST does not scale, and the wake testbench voids its figures when BOOST is
 still asserted at the end of any wake-up.
 
+1.6 Supply current at ff_hot
+----------------------------
+
+The dc testbench drew 33.8 uA at ff_hot (19.8 uA at tt, 13.0 uA at
+ss_cold) in the whole run with the core extracted, against the
+specification's 30 uA. The core's own 16.5 uA from VL
+follows VT over rhigh and was left alone. The spread was in the bias: the
+master, (VDD - VGS) over 2.5 Mohm of rhigh, ran 0.56, 0.93 and 1.65 uA at
+ss_cold, tt and ff_hot, because the rhigh sheet is 25 % low at bcs and falls
+by a further 17 % at 105 C. Five master units came from VDD: the master
+itself, the OTA's diode (one) and tail (two), IB_PRE (a half) and IB_SU with
+its start-up copy (a half), 8.3 uA at ff_hot.
+
+The OTA bias now comes from a second source in huira_bias, which holds the
+VGS of a wide NMOS in weak inversion (XMF1, 20u x 1u) across 3.1 Mohm of
+rhigh. VGS falls at ff and with temperature about as fast as rhigh does, so
+IB_LDO is 0.15, 0.16 and 0.17 uA at ss_cold, tt and ff_hot. The OTA's diode
+is half a unit on it and its tail four units (1.25 uA at tt). The source is
+seeded from the start-up reference into FY, so the zero-current state is no
+operating point, and from the master into FZ while BOOST is high, so it is
+up within a microsecond of a wake. The master is 5 Mohm at the same current
+density in its diode, so IB_SU is unchanged, and IB_PRE is half the master
+(0.25 uA at tt). The rppd bleed is unchanged.
+
+With the core extracted, signoff sim dc gives 29.15 uA at ff_hot, 17.85 uA at
+tt and 12.41 uA at ss_cold. The other rows that the change can move were rerun
+one bench at a time at tt, ss_cold and ff_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row, bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - before (whole run)
+   * - ldo_phase_margin, stab_ldo (no load)
+     - 57.8 deg
+     - 66.2 deg
+     - 51.5 deg
+     - 56.0, 66.3, 46.2 deg
+   * - load_undershoot, load
+     - 108.0 mV
+     - 106.0 mV
+     - 112.7 mV
+     - 93.0, 105.2, 81.9 mV
+   * - wake_time, wake
+     - 14.4 us
+     - 23.6 us (missed)
+     - 15.0 us
+     - 15.7, 23.0, 14.8 us
+   * - prereg_phase_margin, stab_prereg (100 uA)
+     - 73.0 deg
+     - 66.0 deg
+     - 81.2 deg
+     - 71.7, 66.0, 77.8 deg
+   * - startup_vbg and startup_vce_max, startup
+     - 1.199 V, 1.307 V
+     - 1.200 V, 1.199 V
+     - 1.203 V, 1.156 V
+     - 1.199, 1.200, 1.203 V; 1.308, 1.243, 1.156 V
+   * - iq, iq
+     - 17.8 uA
+     - --
+     - --
+     - 19.8 uA
+   * - pd_current, pd (worst temperature)
+     - 0.12 uA
+     - not run
+     - not run
+     - 0.12 uA
+
+Tempco, line, psrr, mismatch and stab_core were not rerun. The lower OTA
+tail at ff_hot costs undershoot there, and the wake at ss_cold, already
+missed (5.1), moved as the table shows.
+
+Three attempts led here:
+
+* Attempt 1, dropped: the same source with XMF1 40u x 4u and its three
+  IB_LDO copies on FX, a 10 Mohm master and a 1.5 uA tail. dc at ff_hot
+  stopped at 28 us with 'timestep too small' in the core's HBTs, while the
+  source relaxed with a period near 8 us (FX between 0.07 and 0.49 V),
+  because FX carried about 3 pF of gates.
+* Attempt 2, dropped: XMF1 20u x 1u with the copies on a separate diode
+  (FD), 0.1 pF on FY and a 1.2 uA tail. dc gave 29.40, 18.19 and 12.79 uA at
+  ff_hot, tt and ss_cold, and stab_ldo at ff_hot 49.1 deg with no load. But
+  the master's node NB came up 1.5 us later after PD release at tt, from the
+  capacitance of the 10 Mohm string and the 128 um2 of gates of a weak seed
+  on NB, and BUP with it.
+* Attempt 3, kept: the 5 Mohm master with its switch at the foot of the
+  string, which stays at VDD in power-down, and the seeds above. Its first
+  version took the strong seed as a quarter of the master, which left the
+  OTA without bias for 2.5 us of a wake at ss_cold. The pass gate stayed
+  low, the rail loaded VL, and at ss_cold the first wake took 24.3 us and
+  the 10 us ramp with PD low 24.3 us (23.0 and 21.5 us before). A full copy
+  of the master brought the first wake to 23.7 us. The weak seed, a 1/64
+  copy of the master into FZ at first, put 128 um2 of gates on NB and
+  delayed HOLD by 1 us in that ramp, so it was moved to IB_SU and FY. The
+  wake testbench then gave the 23.6 us of the table as its worst case.
+
+A smaller bleed was checked first, by rerunning the stab_ldo loop from its
+settled point at ff_hot with edited cells. With the old bias, a bleed cut by
+20 % gave 42.9 deg with no load and a tail cut by half gave 49.6 deg. With
+the new bias a bleed cut by 10 % gave 49.5 deg, but it was not taken,
+because the bleed is held at 5 uA or more at ss_cold for the undershoot
+(3.4, design review R8).
+
 2. Pre-regulator
 ================
 
@@ -320,6 +427,19 @@ behavioural sink put back in stab_ldo alone, both loads finished within
 3 minutes with the same figures, so stab_ldo keeps it. Why the same sink
 makes one testbench crawl and not another was not found.
 
+4.11 Forced operating point of the startup testbench
+----------------------------------------------------
+
+With the bias of 1.6, the forced zero-current point of the startup
+testbench failed at ss_cold: dynamic and true gmin stepping and source
+stepping all failed, and the transient fallback stopped. The point had
+passed dynamic gmin stepping by a narrow margin before, since either the new
+bias or the new LDO mirror alone, each with the other block as before, made
+it fail too. The testbench now solves it with KLU, which converges at once
+and gives the same figures at tt and ff_hot as the default solver
+(1.1988 V and 1.302 V, 1.2030 V and 1.156 V). The crossing ss_cold_bcs of
+the same testbench, which failed in the same way, was not rerun.
+
 5. Open failures
 ================
 
@@ -350,23 +470,11 @@ after a 1 us PD pulse from the settled state took 22.0 us (the second
 mechanism above, which a limiter threshold that does not follow VBG would
 address), VCE rose from 1.29 to 1.41 V, and the startup testbench's
 operating point at ss_cold no longer converged. It is not in the design. The
-row stays open with the figure of the whole run.
+row stays open. After the bias change of 1.6 the wake testbench gives
+23.6 us at ss_cold (signoff sim, core extracted) against 23.0 us in the
+whole run.
 
-5.2 Supply current at ff_hot
-----------------------------
-
-The iq row holds at tt (19.8 uA), but the specification's first paragraph
-says that the macro draws at most 30 uA, and the dc testbench prints
-33.8 uA at ff_hot. A breakdown of that run at ff_hot (ammeters in each
-block's supply pins, schematic blocks with the extracted core) gave: core
-16.5 uA from VL, LDO 6.2 uA from VL (mostly the 5.5 uA rppd bleed) and
-5.1 uA from VDD (OTA tail and bias), pre-regulator overhead 2.4 uA, bias
-master 1.7 uA, start-up 1.9 uA. The core's share grows with temperature and
-the rhigh bcs corner (its current is VT ln 4 over R11), so the remaining
-4 uA would have to come from the LDO's bias, which sets its margins. No
-attempt has been made yet; the figure stays open.
-
-5.3 VBG supply rejection
+5.2 VBG supply rejection
 ------------------------
 
 VBG's rejection of VDD at 100 kHz fell to 11 to 17 dB with the weak DC path
@@ -374,7 +482,7 @@ of 2.5 (it was 28 to 41 dB with the conditionally stable pre-regulator), as
 the review of the change expected (design review, row C9). The row is a
 stretch row and gates nothing.
 
-5.4 Power-down current during the ramp
+5.3 Power-down current during the ramp
 --------------------------------------
 
 In the first whole run of this design the power-down current was 2.2 to

@@ -15,7 +15,9 @@ the mirror node N2 sits at VBG, so both HBT collectors sit at VBG and the
 Early effect drops out of VBG. Its DC path is kept weak and VL is damped by
 C_VL, because the output LDO loads VL with a pole pair (design failures 2.5).
 The output LDO regulates VREG to VBG from VL, with a fixed rppd bleed. A gated
-rhigh bias feeds the pre-regulator and the LDO. The start-up holds the pass
+rhigh master feeds the pre-regulator and the start-up, and the LDO's OTA is
+biased from a VGS-referenced source on rhigh, whose current moves little over
+the corners (design failures 1.6). The start-up holds the pass
 gate in power-down, pulls PFB down after PD release until VL first reaches
 its limit, kicks N1, VBG and VL, and takes the core out of its zero-current
 state.
@@ -51,8 +53,12 @@ The pins are listed below.
 
 All figures below come from one whole run of `make check` (`signoff run
 signoff/huira.toml` and `signoff run signoff/huira_core.toml`), the one that
-`.ci/run` made in a fresh clone of the sources of this commit on 2026-12-25,
-named "whole run" in the tables.
+`.ci/run` made in a fresh clone of the sources on 2026-12-25, before the bias
+change of design failures 1.6, named "whole run" in the tables. That change
+was checked by rerunning the rows it can move one bench at a time with
+`signoff sim`. Those figures are listed in design failures 1.6, and the
+dc.idd_ua row below gives them for the supply current. No whole run has been
+made since.
 The Brokaw core is drawn (layout/huira_core.py) and every row of the macro is
 simulated with the core extracted by Magic; the other four blocks are
 schematics with estimated wire loads. signoff's values.csv labels every
@@ -87,7 +93,7 @@ in doc/design_review.rst gives the figures behind each review finding.
 | ldo_gain_margin | stab_ldo.gain_margin_db | 27.0 (iload=100u) | 24.7 (iload=100u) | 30.6 (iload=100u) | ≥ 10 dB | met | extracted core, whole run |
 | model_agreement | model.vbg_error_mv | – | – | – | ≤ 2 mV | not built | – |
 | noise_0p1_10hz | model.noise_0p1_10hz_uvrms | – | – | – | ≤ 10 uVrms | not built (stretch) | – |
-| dc.idd_ua (supply current, no row) | dc.idd_ua | 19.8 | 13.0 | 33.8 | specification: at most 30 uA | **missed** at ff_hot | extracted core, whole run |
+| dc.idd_ua (supply current, no row) | dc.idd_ua | 17.85 | 12.41 | 29.15 | specification: at most 30 uA | met | extracted core, `signoff sim` after design failures 1.6 (whole run before it: 19.8, 13.0, 33.8) |
 
 The drawn core is listed below, from `signoff run signoff/huira_core.toml`
 (whole run) and the project's rule script scripts/layout_rules.py, which
