@@ -120,13 +120,18 @@ one bench at a time at tt, ss_cold and ff_hot:
      - 19.8 uA
    * - pd_current, pd (worst temperature)
      - 0.12 uA
+     - 0.25 uA
+     - 0.03 uA
+     - 0.12, 0.245, 0.030 uA
+   * - vbg_line_reg and prereg_headroom, line
      - not run
-     - not run
-     - 0.12 uA
+     - 0 mV, 2.8 V
+     - 0.005 mV, 2.8 V
+     - 0, 0, 0.005 mV; 2.8 V
 
-Tempco, line, psrr, mismatch and stab_core were not rerun. The lower OTA
-tail at ff_hot costs undershoot there, and the wake at ss_cold, already
-missed (5.1), moved as the table shows.
+Tempco, psrr, mismatch and stab_core were not rerun, nor line at tt. The
+lower OTA tail at ff_hot costs undershoot there, and the wake at ss_cold,
+already missed (5.1), moved as the table shows.
 
 Three attempts led here:
 
@@ -437,8 +442,10 @@ passed dynamic gmin stepping by a narrow margin before, since either the new
 bias or the new LDO mirror alone, each with the other block as before, made
 it fail too. The testbench now solves it with KLU, which converges at once
 and gives the same figures at tt and ff_hot as the default solver
-(1.1988 V and 1.302 V, 1.2030 V and 1.156 V). The crossing ss_cold_bcs of
-the same testbench, which failed in the same way, was not rerun.
+(1.1988 V and 1.302 V, 1.2030 V and 1.156 V). At the crossing ss_cold_bcs,
+where the forced point had failed the same way in the crossing run of
+doc/crossings.rst, a single rerun (signoff sim of startup, core extracted)
+now gives 1.212 V and 1.255 V. The crossing tables were not regenerated.
 
 5. Open failures
 ================
