@@ -58,12 +58,12 @@ still asserted at the end of any wake-up.
 The dc testbench drew 33.8 uA at ff_hot (19.8 uA at tt, 13.0 uA at
 ss_cold) in the whole run with the core extracted, against the
 specification's 30 uA. The core's own 16.5 uA from VL
-follows VT over rhigh and was left alone. The spread was in the bias: the
+follows VT over rhigh and was left alone. The spread was in the bias. The
 master, (VDD - VGS) over 2.5 Mohm of rhigh, ran 0.56, 0.93 and 1.65 uA at
 ss_cold, tt and ff_hot, because the rhigh sheet is 25 % low at bcs and falls
-by a further 17 % at 105 C. Five master units came from VDD: the master
-itself, the OTA's diode (one) and tail (two), IB_PRE (a half) and IB_SU with
-its start-up copy (a half), 8.3 uA at ff_hot.
+by a further 17 % at 105 C. Five master units came from VDD, 8.3 uA at
+ff_hot, namely the master itself, the OTA's diode (one) and tail (two),
+IB_PRE (a half) and IB_SU with its start-up copy (a half).
 
 The OTA bias now comes from a second source in huira_bias, which holds the
 VGS of a wide NMOS in weak inversion (XMF1, 20u x 1u) across 3.1 Mohm of
@@ -128,10 +128,20 @@ one bench at a time at tt, ss_cold and ff_hot:
      - 0 mV, 2.8 V
      - 0.005 mV, 2.8 V
      - 0, 0, 0.005 mV; 2.8 V
+   * - core_phase_margin and core_gain_margin, stab_core
+     - 86.2 deg, 26.9 dB
+     - 86.5 deg, 34.6 dB
+     - 76.4 deg, 20.4 dB
+     - 88.7, 86.3, 75.7 deg; 30.1, 34.5, 21.0 dB
+   * - vbg_tc, tempco
+     - 23.2 ppm/C
+     - not run
+     - not run
+     - 23.2, 38.3, 25.9 ppm/C
 
-Tempco, psrr, mismatch and stab_core were not rerun, nor line at tt. The
-lower OTA tail at ff_hot costs undershoot there, and the wake at ss_cold,
-already missed (5.1), moved as the table shows.
+Psrr and mismatch were not rerun, nor line at tt and tempco at ss_cold and
+ff_hot. The lower OTA tail at ff_hot costs undershoot there, and the wake at
+ss_cold, already missed (5.1), moved as the table shows.
 
 Three attempts led here:
 
@@ -436,8 +446,8 @@ makes one testbench crawl and not another was not found.
 ----------------------------------------------------
 
 With the bias of 1.6, the forced zero-current point of the startup
-testbench failed at ss_cold: dynamic and true gmin stepping and source
-stepping all failed, and the transient fallback stopped. The point had
+testbench failed at ss_cold. Dynamic gmin stepping, true gmin stepping and
+source stepping all failed, and the transient fallback stopped. The point had
 passed dynamic gmin stepping by a narrow margin before, since either the new
 bias or the new LDO mirror alone, each with the other block as before, made
 it fail too. The testbench now solves it with KLU, which converges at once
