@@ -17,7 +17,7 @@ Xbias  VDD PD PDB BOOST IBPRE IBLDO IBSU VSS      huira_bias
 Xstart VDD VL N2 VBG PD PFB N1 VBG HOLD BOOST IBSU VSS huira_startup
 Xpre   VDD VL N2 VBG GATE PG PFB IBPRE HOLD VSS   huira_prereg
 Xcore  VL VBGF VBG N2 VE N1 VSS                   huira_core
-Xldo   VDD VL VBG VREG VFB IBLDO HOLD VSS         huira_ldo
+Xldo   VDD VL VBG VREG VFB IBLDO HOLD BOOST VSS   huira_ldo
 .ends huira_open
 
 .subckt huira VDD VSS PD VBG VREG

@@ -2,7 +2,7 @@
 * huira_ldo.sp -- output LDO, 1.2 V rail from VL
 * ==============================================================================
 
-.subckt huira_ldo VDD VL VBG VREG VFB IB HOLD VSS
+.subckt huira_ldo VDD VL VBG VREG VFB IB HOLD BOOST VSS
 
 * ------------------------------------------------------------------------------
 * Bias mirror
@@ -43,6 +43,12 @@ xrb4   RB3    VSS    VSS       rppd         w=0.5u l=105u                       
 * While HOLD is high the rail is discharged at eight times the VL discharge,
 * so that VREG never stays above VL and MP50 never conducts backwards into VL.
 xmn60  VREG   HOLD   VSS  VSS  sg13_hv_nmos w=4u   l=1u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ eight times the VL discharge
+
+* While BOOST is high the pass gate is tied to VL, so the rail stays off while
+* the start-up drives VL and only rises at the OTA's slew once BOOST falls.
+xmp61  PASS   BOOSTN VL   VL   sg13_hv_pmos w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp62  BOOSTN BOOST  VDD  VDD  sg13_hv_pmos w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn62  BOOSTN BOOST  VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
 * Wire load estimates

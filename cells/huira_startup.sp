@@ -4,12 +4,13 @@
 * HOLD stays high from the first millivolt of VDD until the bias current has
 * charged BUP, so the pass gate is held whether or not PD was ever high.
 *
-* After HOLD falls, PFB is pulled down until VL first reaches the limit
+* After HOLD falls, PFB is pulled down until VL reaches the limit
 * VBG + VSG + about 0.1 V. The limiter then clears FLAGB, which switches the
-* pull-down off for the rest of the wake, and only HOLD sets it again. The limiter
-* never regulates VL itself, because a linear loop on the coarse pull-down is
-* conditionally stable. BOOST falls once the core carries current and FLAGB is
-* cleared.
+* pull-down off. While the core carries no current, VBG may still be low after
+* a short power-down, so FLAGB is set again once VL is back under the limit and
+* VL follows the limit up as VBG rises. Once the core carries current, the
+* first trip clears FLAGB for the rest of the wake, and only HOLD sets it
+* again. BOOST falls once the core carries current and FLAGB is cleared.
 
 .subckt huira_startup VDD VL N2 VBG PD PFB KICK KICKV HOLD BOOST IB_SU VSS
 
@@ -48,8 +49,9 @@ XML3 T    G1  VSS VSS sg13_hv_nmos w=1u l=4u  as=0.6p ad=0.6p ps=3.2u pd=3.2u  $
 XML4 T    STB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XML5 LW   STB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 
-* FLAGB, set high by HOLD through BUP and cleared by T. The 12 nA sink ends
-* the pull-down after about 25 us even if the limiter never trips; it is
+* FLAGB, set high by HOLD through BUP and cleared by T. XMF7p sets it again
+* while the kicks run (STK low), and T overrides it. The 12 nA sink ends
+* the pull-down after about 30 us even if the limiter never trips; it is
 * switched off with BUP, because in power-down its gate G1 floats to VDD
 * while XMF1p holds FLAGB high, and it then drew 3 uA. The
 * STB branch holds FLAGB low once BOOST has fallen. No positive feedback is
@@ -60,7 +62,8 @@ XMF2n FLAGB G1    FS2 VSS sg13_hv_nmos w=0.5u l=40u  as=0.3p ad=0.3p ps=2.2u pd=
 XMF6n FS2   BUP   VSS VSS sg13_hv_nmos w=0.5u l=2u   as=0.3p ad=0.3p ps=2.2u pd=2.2u  $ off in power-down, where G1 floats to VDD and XMF1p holds FLAGB high
 XMF4n FLAGB STB   FS  VSS sg13_hv_nmos w=0.5u l=2u   as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XMF5n FS    BUP   VSS VSS sg13_hv_nmos w=0.5u l=2u   as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XCF   FLAGB VSS   cap_cmim w=12u l=12u                                                $ 0.22 pF, 25 us on the sink alone
+XCF   FLAGB VSS   cap_cmim w=13u l=13u                                                $ 0.26 pF, 30 us on the sink alone; at 12u x 12u the wake bench stalled on Q11 at tt
+XMF7p FLAGB STK   VDD VDD sg13_hv_pmos w=0.5u l=20u  as=0.3p ad=0.3p ps=2.2u pd=2.2u  $ about 2 uA, far below XMF1n
 XMF3p FLAG  FLAGB VDD VDD sg13_hv_pmos w=1u   l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 XMF3n FLAG  FLAGB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 

@@ -142,7 +142,7 @@ table, with the core extracted, unless the row says otherwise.
    * - P5
      - The supply current at ff_hot was 51.9 uA, because the LDO bleed and bias followed the rhigh master
      - The bleed is a fixed rppd string from the rail (4 x 55 kohm), so it follows VBG and the rppd sheet only; dc prints idd_ua at every corner
-     - dc, whole run: idd_ua 19.8, 13.0 and 33.8 uA at tt, ss_cold and ff_hot; ff_hot is still above 30 uA and stands in signoff/pending (design failures 5.2)
+     - dc, whole run: idd_ua 19.8, 13.0 and 33.8 uA at tt, ss_cold and ff_hot; ff_hot is still above 30 uA and stands in signoff/pending (design failures 5.1)
    * - P6
      - With 50 pF instead of 100 pF at ss_cold, the 10 to 100 uA step undershot by 120 mV, the same weak LDO margin as the 6.3 dB gain margin
      - The damped VL of P1 raises the LDO's gain margin at ss_cold and 100 uA

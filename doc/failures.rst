@@ -162,6 +162,165 @@ pulled up (a hard pull-up on PFB coupled VL up through C_PFB). Two slew
 boosts onto PFB act only when the VFB pair is out of balance by more than a
 factor of two, for supply ramps faster than the DC path.
 
+2.7 Wake-up after a short power-down
+------------------------------------
+
+With the start-up of 2.6, the wake testbench gave 23.0 us at ss_cold on the
+extracted core (15.7 us at tt, 14.8 us at ff_hot), against the 20 us of the
+specification. Two causes were found at ss_cold:
+
+* the rail followed VL while BOOST was high, because the OTA moves the pass
+  gate at only about 0.2 V/us. It reached 1.58 V when VL overshot at the
+  limiter's trip, came down only through the 5.5 uA bleed, and then fell
+  about 0.2 V below its final value while the OTA brought the gate back
+  (first wake after the ramp, 23.1 us);
+* after a short PD pulse VBG had decayed only to 0.5 to 0.9 V, so the
+  limiter, whose threshold follows VBG, tripped with VL near 1.9 V while the
+  core still carried no current. The pull-down then stopped for the rest of
+  the wake, VL sagged to 1.8 V, and the weak DC path lifted it late and past
+  its final value, which the rail followed again (10 us ramp with PD low,
+  21.5 us).
+
+Two changes fix it. The limiter now ends the pull-down for good only once the
+core carries current. While the kicks run, XMF7p sets FLAGB again as soon as
+the limiter lets go of it, so the pull-down pauses at the limit, resumes when
+VL falls below it, and VL follows the limit up as VBG rises. The LDO's pass
+gate is tied to VL by xmp61 while BOOST is high, so the rail stays at 0 V
+while the start-up drives VL and rises at the OTA's slew rate once BOOST
+falls. BOOST is an input of huira_ldo for this.
+
+The attempts are listed below. Their figures are from the wake testbench at
+ss_cold with the extracted core, unless another testbench or corner is named.
+For attempt 3, run 1 and the 10 us ramp of the same deck were run alone,
+outside signoff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figures
+     - Outcome
+   * - 1
+     - Pass gate tied to VL while BOOST is high
+     - First wake 15.5 us (was 23.1 us), 10 us ramp 18.2 us, wake after the
+       1 us PD pulse from the settled state 22.0 us, vce_max_v 1.41 V
+     - Dropped. The startup testbench found no operating point at ss_cold.
+   * - 2
+     - Limiter latched only once the core carries current, FLAGB recharged at
+       0.5 uA from a copy of IB_SU while the kicks run
+     - t_ready_us 23.05 (wakes of run 1 23.05, 15.29 and 18.84 us, 10 us ramp
+       20.33 us), vce_max_v 1.29 V
+     - Dropped alone. The rail still followed VL in the first wake.
+   * - 3
+     - 1 and 2 together
+     - Run 1 15.5, 15.1 and 15.4 us, 10 us ramp 13.4 us
+     - Changed further. The startup testbench found no operating point at
+       ss_cold, nor with 2 alone.
+   * - 4
+     - As 3, FLAGB recharged by XMF7p alone, a 0.5u x 20u PMOS
+     - t_ready_us 15.58 (run 1 15.36, 14.82 and 15.58 us, ramps 13.16, 7.77
+       and 0 us), vce_max_v 1.41 V. The startup testbench at ss_cold, run
+       alone outside signoff, gave 1.1998 V and VCE 1.35 V.
+     - Changed further. At tt the 200 us ramp stopped at 108.6 us with
+       'timestep too small' on Q11, where the 12 nA sink ended BOOST at
+       VDD = 1.79 V. The same ramp run alone, outside signoff, went through.
+   * - 5
+     - As 4, the gate of xmp61 released over about 0.2 us (xmp62 at
+       0.5u x 4u with 55 fF), or driven by STB from the start-up with no
+       inverter
+     - wake 9.74 us at tt and 15.82 us at ff_hot
+     - Dropped. The startup testbench found no operating point at ss_cold.
+   * - 6
+     - As 4, XCF enlarged from 12u x 12u to 13u x 13u (timeout 25 to 30 us)
+     - See the table below
+     - Kept.
+
+The operating point of the startup testbench, which forces the core's
+zero-current state, failed for most of these variants with NaN on the HBT
+self-heating node (as in 4.9), even for a change that leaves the solution
+itself as it was, such as attempt 4 with a capacitor added on BOOSTN. Which
+variant converges could not be predicted, so attempt 6 changes only the value
+of an existing capacitor, which leaves the operating point of attempt 4 as it
+was. Why the 200 us ramp of attempt 4 stopped at tt was not found either.
+
+The rows that the change can move were run again with signoff sim, one
+corner at a time, with the extracted core. Their figures are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Before (whole run)
+   * - wake.t_ready_us
+     - 9.73
+     - 15.58
+     - 15.77
+     - 15.7, 23.0, 14.8
+   * - wake.vce_max_v
+     - 1.421
+     - 1.407
+     - 1.370
+     - 1.173, 1.292, 1.117
+   * - startup.vbg_v
+     - 1.1988
+     - 1.1998
+     - 1.2030
+     - 1.199, 1.200, 1.203
+   * - startup.vce_max_v
+     - 1.306
+     - 1.354
+     - 1.156
+     - 1.308, 1.243, 1.156
+   * - pd.idd_ua (worst of -40 and 105 C)
+     - 0.120
+     - 0.245
+     - 0.030
+     - 0.12, 0.245, 0.0304
+   * - load.undershoot_mv
+     - 92.9
+     - 104.3
+     - 81.9
+     - 93.0, 105.2, 81.9
+   * - dc.vbg_v
+     - 1.1988
+     - 1.1998
+     - 1.2030
+     - 1.199, 1.200, 1.203
+   * - dc.rail_error_pct
+     - 0.045
+     - 0.060
+     - 0.469
+     - 0.0462, 0.076, 0.469
+   * - dc.idd_ua
+     - 19.8
+     - 13.0
+     - 33.8
+     - 19.8, 13.0, 33.8
+
+The slowest wake at ss_cold is now the 5 us PD pulse of run 1 (15.58 us),
+and at ff_hot the same wake (15.77 us, against 8.1 us for the other two
+wakes of run 1 and 13.4 to 14.8 us for the ramps with PD low).
+
+VCE in the wake testbench rises to 1.37 to 1.42 V (it was 1.12 to 1.29 V),
+because VL is no longer loaded by the rail while BOOST is high and overshoots
+further at the limiter's trip.
+In normal operation xmp61 and XMF7p are off, and xmp61 adds only its drain
+junction to the pass gate. stab_ldo gave the same margins as before at ff_hot
+(46.2 and 77.8 degrees, 45.1 and 30.6 dB at 0 and 100 uA) and at ss_cold with
+no load (66.3 degrees, 35.5 dB). At ss_cold with 100 uA, the settling
+power-up of benches/settled.py crawled and was stopped after 11 minutes, so
+that case was not measured. Its first 2 us took 58 s against 3 s before the
+change, with the same 62 time points and 178 iterations, and 50 s of it went
+into factoring the matrix. ngspice had chosen its pivot order after a
+singular-matrix warning in the operating point, and SPARSE 1.3 then filled
+the matrix in. With the KLU solver (.option klu) the same 2 us took 1.7 s.
+stab_prereg, stab_core, line, psrr and tempco, which run the same power-up,
+were not run again.
+
 3. LDO
 ======
 
@@ -318,7 +477,9 @@ sink, stepped in at 40 to 45 us of the power-up. The stab_ldo power-up at
 ss_cold then took about 21 and 23 minutes at its two loads. With the
 behavioural sink put back in stab_ldo alone, both loads finished within
 3 minutes with the same figures, so stab_ldo keeps it. Why the same sink
-makes one testbench crawl and not another was not found.
+makes one testbench crawl and not another was not found. The crawl met in 2.7
+took the same time points and iterations as a fast run and spent its time in
+factoring the matrix, which the KLU solver avoided.
 
 5. Open failures
 ================
@@ -326,33 +487,7 @@ makes one testbench crawl and not another was not found.
 The failures below are open. Each stands in signoff/pending with its figure
 from the whole run named in the README, with the core extracted.
 
-5.1 Wake-up at ss_cold
-----------------------
-
-With the pre-regulator and start-up of 2.5 and 2.6, the wake at ss_cold is
-the one binding row still missed. The run on the extracted core showed two
-mechanisms:
-
-* the rail follows VL while BOOST is high, to 1.58 V when VL overshoots at
-  the limiter's trip, and then settles only through the 5.5 uA bleed and the
-  OTA (first wake after the ramp: 23.1 us);
-* when PD is asserted for 1 us from the settled state, the VL limiter trips
-  while VBG is still near 0.9 V, because its threshold is VBG + VSG + 0.1 V;
-  the pull-down then ends with VL near 1.55 V, the core is starved until the
-  weak DC path lifts VL, and VL overshoots to 2.46 V when it does.
-
-Attempt 1 tied the LDO's pass gate to VL while BOOST was high (a PMOS from
-the pass gate to VL, driven by an inverter of BOOST), so that the rail stayed
-off until the start-up ended and then rose at the OTA's tail current over Cc.
-In the wake testbench at ss_cold it brought the first wake from 23.1 to
-15.5 us and the 10 us ramp with PD low from 21.4 to 18.2 us, but the wake
-after a 1 us PD pulse from the settled state took 22.0 us (the second
-mechanism above, which a limiter threshold that does not follow VBG would
-address), VCE rose from 1.29 to 1.41 V, and the startup testbench's
-operating point at ss_cold no longer converged. It is not in the design. The
-row stays open with the figure of the whole run.
-
-5.2 Supply current at ff_hot
+5.1 Supply current at ff_hot
 ----------------------------
 
 The iq row holds at tt (19.8 uA), but the specification's first paragraph
@@ -366,7 +501,7 @@ the rhigh bcs corner (its current is VT ln 4 over R11), so the remaining
 4 uA would have to come from the LDO's bias, which sets its margins. No
 attempt has been made yet; the figure stays open.
 
-5.3 VBG supply rejection
+5.2 VBG supply rejection
 ------------------------
 
 VBG's rejection of VDD at 100 kHz fell to 11 to 17 dB with the weak DC path
@@ -374,7 +509,7 @@ of 2.5 (it was 28 to 41 dB with the conditionally stable pre-regulator), as
 the review of the change expected (design review, row C9). The row is a
 stretch row and gates nothing.
 
-5.4 Power-down current during the ramp
+5.3 Power-down current during the ramp
 --------------------------------------
 
 In the first whole run of this design the power-down current was 2.2 to

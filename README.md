@@ -16,9 +16,10 @@ Early effect drops out of VBG. Its DC path is kept weak and VL is damped by
 C_VL, because the output LDO loads VL with a pole pair (design failures 2.5).
 The output LDO regulates VREG to VBG from VL, with a fixed rppd bleed. A gated
 rhigh bias feeds the pre-regulator and the LDO. The start-up holds the pass
-gate in power-down, pulls PFB down after PD release until VL first reaches
-its limit, kicks N1, VBG and VL, and takes the core out of its zero-current
-state.
+gate in power-down, pulls PFB down after PD release until VL reaches its
+limit with the core carrying current, kicks N1, VBG and VL, and takes the core
+out of its zero-current state. While it runs, the LDO's pass gate is held at
+VL, so the rail rises only once VL is in place (design failures 2.7).
 
 ```
  VDD ─┬───────────────┬────────────────────────────────┬──────────────┐
