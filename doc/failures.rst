@@ -318,8 +318,9 @@ change, with the same 62 time points and 178 iterations, and 50 s of it went
 into factoring the matrix. ngspice had chosen its pivot order after a
 singular-matrix warning in the operating point, and SPARSE 1.3 then filled
 the matrix in. With the KLU solver (.option klu) the same 2 us took 1.7 s.
-stab_prereg, stab_core, line, psrr and tempco, which run the same power-up,
-were not run again.
+The same power-ups of stab_prereg (0 and 100 uA) and stab_core at ss_cold,
+run alone for their first 2 us, took 2.3 to 2.5 s, so they do not show it.
+stab_prereg, stab_core, line, psrr and tempco were not run to the end.
 
 3. LDO
 ======
