@@ -17,10 +17,11 @@ C_VL, because the output LDO loads VL with a pole pair (design failures 2.5).
 The output LDO regulates VREG to VBG from VL, with a fixed rppd bleed. A gated
 rhigh master feeds the pre-regulator and the start-up, and the LDO's OTA is
 biased from a VGS-referenced source on rhigh, whose current moves little over
-the corners (design failures 1.6). The start-up holds the pass
-gate in power-down, pulls PFB down after PD release until VL first reaches
-its limit, kicks N1, VBG and VL, and takes the core out of its zero-current
-state.
+the corners (design failures 1.6). The start-up holds the pass gate in
+power-down, pulls PFB down after PD release until VL reaches its limit with
+the core carrying current, kicks N1, VBG and VL, and takes the core out of its
+zero-current state. While it runs, the LDO's pass gate is held at VL, so the
+rail rises only once VL is in place (design failures 2.7).
 
 ```
  VDD ─┬───────────────┬────────────────────────────────┬──────────────┐
