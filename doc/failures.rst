@@ -311,10 +311,10 @@ further at the limiter's trip.
 In normal operation xmp61 and XMF7p are off, and xmp61 adds only its drain
 junction to the pass gate. stab_ldo gave the same margins as before at ff_hot
 (46.2 and 77.8 degrees, 45.1 and 30.6 dB at 0 and 100 uA) and at ss_cold with
-no load (66.3 degrees, 35.5 dB). At ss_cold with 100 uA, the settling
-power-up of benches/settled.py crawled and was stopped after 11 minutes, so
-that case was not measured. Its first 2 us took 58 s against 3 s before the
-change, with the same 62 time points and 178 iterations, and 50 s of it went
+no load (66.3 degrees, 35.5 dB). At ss_cold with 100 uA it gave 106.0
+degrees and 24.7 dB (24.7 dB before), but the settling power-up of
+benches/settled.py crawled for 29 minutes, against about 3 minutes before.
+Its first 2 us took 58 s against 3 s before the change, with the same 62 time points and 178 iterations, and 50 s of it went
 into factoring the matrix. ngspice had chosen its pivot order after a
 singular-matrix warning in the operating point, and SPARSE 1.3 then filled
 the matrix in. With the KLU solver (.option klu) the same 2 us took 1.7 s.
