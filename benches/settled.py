@@ -172,8 +172,11 @@ def main(argv):
     params = bench_params(os.environ)
 
     settle = folder / "settle.sp"
+    # KLU for the power-up: with the default solver its pivot order, chosen
+    # after a singular-matrix warning, made some power-ups crawl (design
+    # failures 4.10)
     settle.write_text("\n".join([
-        prologue, circuit, params,
+        prologue, circuit, params, ".option klu",
         ".control",
         "set filetype=ascii",
         f"tran 100n {SETTLE_US}u {SETTLE_US - 1}u",

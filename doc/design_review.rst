@@ -166,7 +166,7 @@ covers each.
      - run and figure
    * - C1
      - A VL limiter that regulates the coarse start-up pull-down would be a second, conditionally stable loop
-     - The limiter only clears a flag (FLAGB) that ends the pull-down for the rest of the wake; only HOLD sets it again
+     - The limiter only clears a flag (FLAGB) that ends the pull-down, an on-off action and not a linear loop. While the core carries no current a weak PMOS sets the flag again, so the pull-down pauses and resumes at the limit; the first trip with the core carrying current ends it for the rest of the wake (design failures 2.7)
      - wake and startup, all corners: wake_time, wake_vce_max, startup_vce_max
    * - C2
      - The weak DC path cannot follow fast supply ramps
@@ -204,3 +204,66 @@ covers each.
      - The wake testbench with PD pulses may run long
      - The wake testbench keeps one 125 us run with three wakes and three ramps with PD low
      - wake run times in the README
+
+5. Review of the changed bias and start-up
+==========================================
+
+The bias change of design failures 1.6 (the LDO's OTA biased from a
+VGS-referenced source on rhigh, and the rhigh master halved) and the start-up
+change of 2.7 (the limiter latched only once the core carries current, and the
+LDO's pass gate held at VL while BOOST is high) were built first and reviewed
+afterwards. The reader had no part in either change and was given only the
+specification and a description of the changed plan. It worked each case by
+hand and ran no simulation. Its findings are listed below with the run that
+covers each, or the statement that none does. The figures named in the last
+column are in the README's results table (whole run, extracted core) unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - finding
+     - action
+     - run
+   * - B1
+     - After a short PD pulse VBG sits near 0.5 V, so the limit is about 1.4 V while the core needs about 1.7 V on VL to conduct. The re-arm PMOS outweighs the timeout sink, so the start-up could lock out
+     - None. The limit follows VBG, which the kicks raise, so VL follows it up
+     - wake at all corners (1 us PD pulse from the settled state and 4 us into a wake): see wake_time. startup from the zero-current state, VBG at 0 V: see startup_vbg. A case with the core held off was not run
+   * - B2
+     - With the rail held until BOOST falls, the OTA's tail slews the pass gate at about 0.12 V/us, so the wake at ss_cold could exceed 20 us
+     - None
+     - wake at ss_cold: see wake_time
+   * - B3
+     - A short PD pulse resets the VGS-referenced source, and the weak seed alone would take some 27 us to restart it
+     - None. The strong seed runs while BOOST is high
+     - wake at all corners (1 us and 5 us PD pulses): see wake_time. A sweep of the pulse width was not run
+   * - B4
+     - The supply current at ff_hot is about 29.7 uA, 1 % below 30 uA
+     - None
+     - dc at ff_hot: see dc.idd_ua
+   * - B5
+     - The VGS-referenced current spreads more at the crossings (0.12 to 0.21 uA by hand), and the plan's unit counts for IB_LDO and the tail did not add up
+     - The tail is 16u/2u against a 2u/2u diode, eight times IB_LDO, which gives the 1.25 uA of the built cell at tt
+     - dc, load and stab_ldo at the crossings (doc/crossings.rst). IB_LDO itself was not swept over temperature
+   * - B6
+     - With no hysteresis the limiter can chatter, and VL's overshoot could take a VCE to about 1.48 V
+     - None
+     - wake and startup at all corners: see wake_vce_max and startup_vce_max
+   * - B7
+     - A brief crossing of the core-current reference during chatter could latch the limiter early and repeat the slow wake
+     - None
+     - wake at all corners (PD pulse 4 us into a wake): see wake_time
+   * - B8
+     - Mismatch of the 0.16 uA chain is about 10 % (1 sigma), which slows the pass gate's slew
+     - None
+     - Not run: the mismatch testbench samples VBG only, and neither wake nor load was run with mismatch
+   * - B9
+     - The state of BOOST in power-down and reverse conduction of the pass device after a short pulse were not stated
+     - None
+     - pd at -40 C and 105 C at all corners: see pd_current. The sign of the pass device's current was not logged
+   * - B10
+     - LDO stability and the load step stay within their limits with the lower OTA gm
+     - None
+     - stab_ldo and load at all corners: see ldo_phase_margin, ldo_gain_margin and load_undershoot

@@ -602,7 +602,11 @@ behavioural sink put back in stab_ldo alone, both loads finished within
 3 minutes with the same figures, so stab_ldo keeps it. Why the same sink
 makes one testbench crawl and not another was not found. The crawl met in 2.7
 took the same time points and iterations as a fast run and spent its time in
-factoring the matrix, which the KLU solver avoided.
+factoring the matrix, which the KLU solver avoided. With the start-up of 2.7
+the stab_ldo power-up at ss_cold and 100 uA took 29 minutes, so the power-up
+that benches/settled.py runs now uses KLU, and stab_ldo at ss_cold then took
+34 s for both loads (signoff sim, extracted core), with 66.2 deg and 35.5 dB
+at no load and 105.9 deg and 24.8 dB at 100 uA.
 
 4.11 Forced operating point of the startup testbench
 ----------------------------------------------------
