@@ -474,6 +474,21 @@ pull-down was made a weak 1u/10u device (about 25 uA peak).
 With 17 bleed units the bleed fell below 5 uA at ss_cold. An 18th unit was
 added.
 
+3.5 Load step at ff_hot_wcs with the VGS-referenced bias
+--------------------------------------------------------
+
+With the OTA biased from the VGS-referenced source of 1.6, the crossing
+ff_hot_wcs (ff, 3.6 V, 105 C, res and cap at wcs) undershot by 161.1 mV in
+the load testbench against 150 mV (113.2 mV before 1.6), because the source
+gives its least current where rhigh is high and VGS low. A tail of five units
+instead of four gave 149.5 mV there and 29.47 uA at ff_hot (dc), too close to
+both limits. The tail now also follows the load: a 1/200 copy of the pass
+device (xmp57) feeds an NMOS mirror into the OTA's bias diode, adding about
+2 uA of tail at 100 uA. With it the undershoot is 117.4 mV at ff_hot_wcs and
+93.6 / 88.7 / 84.9 mV at ff_hot / tt / ss_cold, dc.idd_ua at ff_hot is
+29.42 uA, stab_ldo gives at least 50.3 deg and 21.7 dB, and the wake at
+ss_cold takes 13.7 us (signoff sim, one corner at a time, extracted core).
+
 4. Testbenches
 ==============
 
