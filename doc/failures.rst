@@ -636,7 +636,8 @@ and gives the same figures at tt and ff_hot as the default solver
 (1.1988 V and 1.302 V, 1.2030 V and 1.156 V). At the crossing ss_cold_bcs,
 where the forced point had failed the same way in the crossing run of
 doc/crossings.rst, a single rerun (signoff sim of startup, core extracted)
-now gives 1.212 V and 1.255 V. The crossing tables were not regenerated.
+now gives 1.212 V and 1.255 V, and the regenerated crossing table gives
+1.212 V and 1.424 V with the start-up of 2.7.
 
 5. Open failures
 ================
