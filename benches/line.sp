@@ -91,9 +91,9 @@ let vbg_delta_mv = (vbg_high - vbg_low)*1000
 * ------------------------------------------------------------------------------
 * Settled transient at the corner's supply
 * ------------------------------------------------------------------------------
-tran 100n 90u
+tran 100n 150u
 let t_end = time[length(time) - 1]
-if t_end < 90u - 1n
+if t_end < 150u - 1n
   echo "Error: line: the transient stopped early"
   let failures = failures + 1
 end
@@ -101,9 +101,9 @@ end
 let vbg_settle = -1
 let vbg_swing  = -1
 let boost_late = -1
-meas tran vbg_settle avg v(vbg)            from=85u to=90u
-meas tran vbg_swing  pp  v(vbg)            from=85u to=90u
-meas tran boost_late max v(x1.xopen.boost) from=85u to=90u
+meas tran vbg_settle avg v(vbg)            from=145u to=150u
+meas tran vbg_swing  pp  v(vbg)            from=145u to=150u
+meas tran boost_late max v(x1.xopen.boost) from=145u to=150u
 if vbg_settle < 0 | vbg_swing < 0 | boost_late < -0.5
   echo "Error: line: the settled transient was not measured"
   let failures = failures + 1

@@ -19,6 +19,10 @@ Cvbg   vbg  0      2p
 Creg   vreg 0      100p
 Iload  vreg 0      0
 
+* A charge tolerance of 1e-16 C: with the default, sample 8 of the fixed seed
+* stopped at 15.9 us with a time step too small in the Q10 array.
+.options chgtol=1e-16
+
 .control
 save v(vbg) v(x1.xopen.boost)
 let failures = 0

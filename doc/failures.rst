@@ -639,6 +639,25 @@ doc/crossings.rst, a single rerun (signoff sim of startup, core extracted)
 now gives 1.212 V and 1.255 V, and the regenerated crossing table gives
 1.212 V and 1.424 V with the start-up of 2.7.
 
+4.12 Settling of the line testbench at ss_cold
+----------------------------------------------
+
+In the first whole run after 1.6, 2.7 and 3.5, the line testbench at ss_cold
+voided itself because its power-up transient read VBG at 85 to 90 us as
+1.19972 V, still moving by 38 uV, against 1.19990 V from the DC sweep. The
+transient now runs to 150 us and reads VBG at 145 to 150 us, where it gives
+1.1999 V with a swing of 2.8 uV, and the check between sweep and transient is
+unchanged (signoff sim line at ss_cold, extracted core).
+
+4.13 Time step of a mismatch sample
+-----------------------------------
+
+In the same run, sample 8 of the mismatch testbench's fixed seed stopped at
+15.9 us with a time step too small in one HBT of the Q10 array, with either
+solver and with a maximum step of 7 ns. With a charge tolerance of 1e-16 C
+(`.options chgtol=1e-16` in the testbench) the same deck ran to the end
+(VBG 1194.72 mV), so the testbench now sets it.
+
 5. Open failures
 ================
 
