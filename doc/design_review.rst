@@ -142,7 +142,7 @@ table, with the core extracted, unless the row says otherwise.
    * - P5
      - The supply current at ff_hot was 51.9 uA, because the LDO bleed and bias followed the rhigh master
      - The bleed is a fixed rppd string from the rail (4 x 55 kohm), so it follows VBG and the rppd sheet only; dc prints idd_ua at every corner. The OTA bias comes from a VGS-referenced source on rhigh and the master runs at half its former current (design failures 1.6)
-     - dc, whole run before 1.6: idd_ua 19.8, 13.0 and 33.8 uA at tt, ss_cold and ff_hot; after 1.6 (signoff sim dc, extracted core): 17.85, 12.41 and 29.15 uA
+     - dc: idd_ua 19.8, 13.0 and 33.8 uA at tt, ss_cold and ff_hot before 1.6; 18.06, 12.58 and 29.42 uA in the whole run named in the README, with 1.6 and the load-following tail of 3.5
    * - P6
      - With 50 pF instead of 100 pF at ss_cold, the 10 to 100 uA step undershot by 120 mV, the same weak LDO margin as the 6.3 dB gain margin
      - The damped VL of P1 raises the LDO's gain margin at ss_cold and 100 uA
@@ -179,7 +179,7 @@ covers each.
    * - C4
      - A bleed and LDO bias derived from the rhigh master leaves iq above 30 uA at ff_hot
      - rppd bleed of about 220 kohm from the rail, and the OTA bias from a VGS-referenced source (design failures 1.6)
-     - dc at ff_hot: idd_ua 33.8 uA in the whole run before 1.6, 29.15 uA after it (signoff sim dc, extracted core)
+     - dc at ff_hot: idd_ua 33.8 uA before 1.6, 29.42 uA in the whole run named in the README
    * - C5
      - The VL kick could lift VCE of Q10 while the core has no current
      - Kicks into N1 and VBG stop once the core carries current; the VL kick runs only while the pull-down does

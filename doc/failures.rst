@@ -174,6 +174,15 @@ the new bias a bleed cut by 10 % gave 49.5 deg, but it was not taken,
 because the bleed is held at 5 uA or more at ss_cold for the undershoot
 (3.4, design review R8).
 
+1.7 Power-down current during the ramp
+--------------------------------------
+
+In the first whole run of this design the power-down current was 2.2 to 7.1
+uA, because the 12 nA sink on FLAGB has its gate on G1, which floats to VDD in
+power-down while XMF1p holds FLAGB high. The sink is now switched by BUP
+(XMF6n), and pd at tt gives 0.12 uA at -40 C, read during the supply ramp
+with PD high; it was 0.005 uA before the start-up of 2.6. The row holds.
+
 2. Pre-regulator
 ================
 
@@ -661,8 +670,9 @@ solver and with a maximum step of 7 ns. With a charge tolerance of 1e-16 C
 5. Open failures
 ================
 
-The failures below are open. Each stands in signoff/pending with its figure
-from the whole run named in the README, with the core extracted.
+The failure below is open. It concerns a stretch row, which gates nothing,
+so it is not listed in signoff/pending; its figures are those of the whole
+run named in the README, with the core extracted.
 
 5.1 VBG supply rejection
 ------------------------
@@ -671,15 +681,6 @@ VBG's rejection of VDD at 100 kHz fell to 11 to 17 dB with the weak DC path
 of 2.5 (it was 28 to 41 dB with the conditionally stable pre-regulator), as
 the review of the change expected (design review, row C9). The row is a
 stretch row and gates nothing.
-
-5.2 Power-down current during the ramp
---------------------------------------
-
-In the first whole run of this design the power-down current was 2.2 to
-7.1 uA: the 12 nA sink on FLAGB has its gate on G1, which floats to VDD in
-power-down while XMF1p holds FLAGB high. The sink is now switched by BUP
-(XMF6n), and pd at tt gives 0.12 uA at -40 C, read during the supply ramp
-with PD high; it was 0.005 uA before the start-up of 2.6. The row holds.
 
 6. Drawn core
 =============

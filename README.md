@@ -21,7 +21,8 @@ the corners (design failures 1.6). The start-up holds the pass gate in
 power-down, pulls PFB down after PD release until VL reaches its limit with
 the core carrying current, kicks N1, VBG and VL, and takes the core out of its
 zero-current state. While it runs, the LDO's pass gate is held at VL, so the
-rail rises only once VL is in place (design failures 2.7).
+rail rises only once VL is in place (design failures 2.7). The OTA's tail also
+follows the load through a small copy of the pass device (design failures 3.5).
 
 ```
  VDD ─┬───────────────┬────────────────────────────────┬──────────────┐
@@ -54,12 +55,9 @@ The pins are listed below.
 
 All figures below come from one whole run of `make check` (`signoff run
 signoff/huira.toml` and `signoff run signoff/huira_core.toml`), the one that
-`.ci/run` made in a fresh clone of the sources on 2026-12-25, before the bias
-change of design failures 1.6, named "whole run" in the tables. That change
-was checked by rerunning the rows it can move one bench at a time with
-`signoff sim`. Those figures are listed in design failures 1.6, and the
-dc.idd_ua row below gives them for the supply current. No whole run has been
-made since.
+`.ci/run` made in a fresh clone of commit 71a9400 on 2026-12-25, named "whole
+run" in the tables.
+
 The Brokaw core is drawn (layout/huira_core.py) and every row of the macro is
 simulated with the core extracted by Magic; the other four blocks are
 schematics with estimated wire loads. signoff's values.csv labels every
@@ -73,32 +71,33 @@ in doc/design_review.rst gives the figures behind each review finding.
 |---|---|---|---|---|---|---|---|
 | vbg_typical | dc.vbg_v | 1.199 | – | – | 1.182 to 1.218 V | met | extracted core, whole run |
 | vbg_corners | dc.vbg_v | 1.199 | 1.200 | 1.203 | 1.164 to 1.236 V | met | extracted core, whole run |
-| rail_corners | dc.rail_error_pct | 0.0462 | 0.076 | 0.469 | ≤ 3 % | met | extracted core, whole run |
+| rail_corners | dc.rail_error_pct | 0.043 | 0.047 | 0.467 | ≤ 3 % | met | extracted core, whole run |
 | vbg_tc | tempco.tc_ppm | 23.2 | 38.3 | 25.9 | ≤ 60 ppm/C | met | extracted core, whole run |
-| vbg_mismatch_sigma | mismatch.vbg_mv | 6.35 (σ of 30 samples, mean 1196.97 mV) | – | – | ≤ 8 mV | met | extracted core, whole run |
+| vbg_mismatch_sigma | mismatch.vbg_mv | 7.23 (σ of 30 samples, mean 1199.12 mV) | – | – | ≤ 8 mV | met | extracted core, whole run |
 | vbg_line_reg | line.vbg_delta_mv | 0 | 0 | 0.005 | ≤ 1 mV | met | extracted core, whole run |
 | prereg_headroom | line.vdd_min_v | 2.800 | 2.800 | 2.800 | ≤ 2.95 V | met | extracted core, whole run |
-| vbg_psrr_100k | psrr.vbg_psrr_100k_db | 13.3 | 11.0 | 17.0 | ≥ 40 dB | **missed** (stretch) | extracted core, whole run |
-| iq | iq.idd_ua | 19.8 | – | – | ≤ 30 uA | met | extracted core, whole run |
-| pd_current | pd.idd_ua | 0.12 (temp=-40) | 0.245 (temp=-40) | 0.0304 (temp=-40) | ≤ 0.5 uA | met | extracted core, whole run |
-| wake_time | wake.t_ready_us | 15.7 | 23.0 | 14.8 | ≤ 20 us | **missed** | extracted core, whole run |
-| wake_vce_max | wake.vce_max_v | 1.173 | 1.292 | 1.117 | ≤ 1.5 V | met | extracted core, whole run |
+| vbg_psrr_100k | psrr.vbg_psrr_100k_db | 13.4 | 11.0 | 17.0 | ≥ 40 dB | **missed** (stretch) | extracted core, whole run |
+| iq | iq.idd_ua | 18.06 | – | – | ≤ 30 uA | met | extracted core, whole run |
+| pd_current | pd.idd_ua | 0.121 (temp=-40) | 0.246 (temp=-40) | 0.031 (temp=-40) | ≤ 0.5 uA | met | extracted core, whole run |
+| wake_time | wake.t_ready_us | 8.58 | 13.74 | 14.81 | ≤ 20 us | met | extracted core, whole run |
+| wake_vce_max | wake.vce_max_v | 1.470 | 1.457 | 1.420 | ≤ 1.5 V | met | extracted core, whole run |
 | startup_vbg | startup.vbg_v | 1.199 | 1.200 | 1.203 | ≥ 1.164 V | met | extracted core, whole run |
-| startup_vce_max | startup.vce_max_v | 1.308 | 1.243 | 1.156 | ≤ 1.5 V | met | extracted core, whole run |
-| load_undershoot | load.undershoot_mv | 93.0 | 105.2 | 81.9 | ≤ 150 mV | met | extracted core, whole run |
-| core_phase_margin | stab_core.phase_margin_deg | 88.7 | 86.3 | 75.7 | ≥ 45 deg | met | extracted core, whole run |
-| core_gain_margin | stab_core.gain_margin_db | 30.1 | 34.5 | 21.0 | ≥ 10 dB | met | extracted core, whole run |
-| prereg_phase_margin | stab_prereg.phase_margin_deg | 71.7 (iload=100u) | 66.0 (iload=100u) | 77.8 (iload=100u) | ≥ 45 deg | met | extracted core, whole run |
-| prereg_gain_margin | stab_prereg.gain_margin_db | 36.5 (iload=100u) | 35.9 (iload=100u) | 37.2 (iload=100u) | ≥ 10 dB | met | extracted core, whole run |
-| ldo_phase_margin | stab_ldo.phase_margin_deg | 56.0 (iload=0) | 66.3 (iload=0) | 46.2 (iload=0) | ≥ 45 deg | met | extracted core, whole run |
-| ldo_gain_margin | stab_ldo.gain_margin_db | 27.0 (iload=100u) | 24.7 (iload=100u) | 30.6 (iload=100u) | ≥ 10 dB | met | extracted core, whole run |
+| startup_vce_max | startup.vce_max_v | 1.298 | 1.347 | 1.156 | ≤ 1.5 V | met | extracted core, whole run |
+| load_undershoot | load.undershoot_mv | 88.7 | 84.9 | 93.6 | ≤ 150 mV | met | extracted core, whole run |
+| core_phase_margin | stab_core.phase_margin_deg | 86.7 | 86.4 | 76.3 | ≥ 45 deg | met | extracted core, whole run |
+| core_gain_margin | stab_core.gain_margin_db | 27.2 | 34.9 | 20.4 | ≥ 10 dB | met | extracted core, whole run |
+| prereg_phase_margin | stab_prereg.phase_margin_deg | 70.2 (iload=100u) | 65.0 (iload=100u) | 77.5 (iload=100u) | ≥ 45 deg | met | extracted core, whole run |
+| prereg_gain_margin | stab_prereg.gain_margin_db | 36.4 (iload=100u) | 35.7 (iload=100u) | 37.2 (iload=100u) | ≥ 10 dB | met | extracted core, whole run |
+| ldo_phase_margin | stab_ldo.phase_margin_deg | 57.1 (iload=0) | 65.9 (iload=0) | 50.3 (iload=0) | ≥ 45 deg | met | extracted core, whole run |
+| ldo_gain_margin | stab_ldo.gain_margin_db | 24.4 (iload=100u) | 21.7 (iload=100u) | 29.1 (iload=100u) | ≥ 10 dB | met | extracted core, whole run |
 | model_agreement | model.vbg_error_mv | – | – | – | ≤ 2 mV | not built | – |
 | noise_0p1_10hz | model.noise_0p1_10hz_uvrms | – | – | – | ≤ 10 uVrms | not built (stretch) | – |
-| dc.idd_ua (supply current, no row) | dc.idd_ua | 17.85 | 12.41 | 29.15 | specification: at most 30 uA | met | extracted core, `signoff sim` after design failures 1.6 (whole run before it: 19.8, 13.0, 33.8) |
+| dc.idd_ua (supply current, no row) | dc.idd_ua | 18.06 | 12.58 | 29.42 | specification: at most 30 uA | met | extracted core, whole run |
 
 A longer mismatch run of another seed, `signoff sim signoff/huira.toml
-mismatch --samples 100 --seed 20261225` (extracted core, outside CI), gave
-100 of 100 samples with a sigma of 5.89 mV and a mean of 1197.32 mV, from
+mismatch --samples 100 --seed 20261225` (extracted core, outside CI), made
+before the changes of design failures 1.6, 2.7 and 3.5 and not repeated since,
+gave 100 of 100 samples with a sigma of 5.89 mV and a mean of 1197.32 mV, from
 1181.5 to 1211.8 mV. One sample of the 100 lies below the 1.182 V edge of
 1.5 % that the untrimmed yield counts against.
 
@@ -114,7 +113,7 @@ The drawn core is listed below, from `signoff run signoff/huira_core.toml`
 | LU.b, worst N+ to tie distance | 8.25 um (limit 20 um) | drawn core, `make build` |
 | M1.e, least space beside a wide Metal1 line | 1.100 um (limit 0.22 um) | drawn core, `make build` |
 | Mn.e, least space beside a wide Metal2 to Metal5 line | 0.450 um (limit 0.24 um) | drawn core, `make build` |
-| core_vbg (core alone, fed from VDD through 25 kohm), tt / ss_cold / ff_hot | 1.2006 / 1.1998 / 1.2082 V (limits 1.164 to 1.236 V) | extracted core, `signoff run signoff/huira_core.toml` |
+| core_vbg (core alone, fed from VDD through 25 kohm), tt / ss_cold / ff_hot | 1.2006 / 1.1998 / 1.2082 V (limits 1.164 to 1.236 V), met | extracted core, whole run |
 
 ![drawn core](doc/huira_core_layout.png)
 
@@ -122,10 +121,11 @@ The corner crossings (ss at 3.0 V and -40 C with res and cap at bcs, ff at
 3.6 V and 105 C with res and cap at wcs, ff at 3.0 V and 105 C) are tabulated
 in doc/crossings.rst with the command that made them.
 
-That `.ci/run` took 17 min 40 s of wall time and 120 min of CPU time on 8
-cores; signoff's spec check took 932 s of it. An earlier fresh-clone run, with
-a plain load sink in stab_ldo, gave the same figures but took 35 min 34 s,
-because that testbench's power-up crawled at ss_cold (design failures 4.10).
+That `.ci/run` took 26 min 10 s of wall time and 114 min of CPU time on 8
+cores, with signoff's spec check taking 1453 s of it. A 100-sample mismatch
+run with four workers shared the machine for the whole of it, so the wall
+time is longer than CI's alone. huira ended SIGNOFF OPEN (20 of 21 items,
+model_agreement pending) and huira_core SIGNOFF PASS.
 
 ## 3. Use
 
