@@ -138,7 +138,7 @@ table, with the core extracted, unless the row says otherwise.
    * - P4
      - Over 99 samples of the seed 20261225 the mean was 1.2103 V, only 1.3 sigma below the +1.5 % edge, and one sample stopped with 'timestep too small' in Q10
      - The divider goes from 10/56 to 9/54 rhigh units, which centres VBG at tt near 1.199 V, and the mismatch transient holds a 10 ns maximum step
-     - dc at tt: see vbg_typical; mismatch with 100 samples of the seed 20261225 (signoff sim signoff/huira.toml mismatch --samples 100 --seed 20261225, extracted core): all 100 samples run to the end (sample 612250004 gives 1196.8 mV), with a mean of 1197.32 mV and a sigma of 5.89 mV, from 1181.5 to 1211.8 mV; the CI seed's 30 samples are in the README
+     - dc at tt: see vbg_typical; mismatch with 100 samples of the seed 20261225 (signoff sim signoff/huira.toml mismatch --samples 100 --seed 20261225, extracted core): all 100 samples run to the end (sample 612250004 gives 1190.5 mV), with a mean of 1199.06 mV and a sigma of 5.52 mV, from 1185.9 to 1210.3 mV, on the sources of the whole run named in the README; the CI seed's 30 samples are in the README
    * - P5
      - The supply current at ff_hot was 51.9 uA, because the LDO bleed and bias followed the rhigh master
      - The bleed is a fixed rppd string from the rail (4 x 55 kohm), so it follows VBG and the rppd sheet only; dc prints idd_ua at every corner. The OTA bias comes from a VGS-referenced source on rhigh and the master runs at half its former current (design failures 1.6)

@@ -95,11 +95,11 @@ in doc/design_review.rst gives the figures behind each review finding.
 | dc.idd_ua (supply current, no row) | dc.idd_ua | 18.06 | 12.58 | 29.42 | specification: at most 30 uA | met | extracted core, whole run |
 
 A longer mismatch run of another seed, `signoff sim signoff/huira.toml
-mismatch --samples 100 --seed 20261225` (extracted core, outside CI), made
-before the changes of design failures 1.6, 2.7 and 3.5 and not repeated since,
-gave 100 of 100 samples with a sigma of 5.89 mV and a mean of 1197.32 mV, from
-1181.5 to 1211.8 mV. One sample of the 100 lies below the 1.182 V edge of
-1.5 % that the untrimmed yield counts against.
+mismatch --samples 100 --seed 20261225` (extracted core, outside CI, on the
+sources of commit 71a9400), gave 100 of 100 samples with a sigma of 5.52 mV
+and a mean of 1199.06 mV, from 1185.9 to 1210.3 mV. Of the CI seed's 30
+samples above, the lowest (1180.3 mV) lies below the 1.182 V edge of 1.5 %
+that the untrimmed yield counts against.
 
 The drawn core is listed below, from `signoff run signoff/huira_core.toml`
 (whole run) and the project's rule script scripts/layout_rules.py, which
