@@ -11,7 +11,8 @@ xmp51  IB     IB     VDD  VDD  sg13_hv_pmos w=2u   l=2u   ng=1  as=0.68p ad=0.68
 xmp52  TAIL   IB     VDD  VDD  sg13_hv_pmos w=16u  l=2u   ng=4  as=4.24p ad=3.04p ps=26.1u pd=17.5u  $ four units, 1.25 uA tail
 
 * load-following tail: a 1/200 copy of the pass device adds to IB, so a load
-* step raises the tail (about 2 uA more at 100 uA) for a few nA of quiescent
+* step raises the tail (about 2 uA more at 100 uA); at no load its copy of
+* the bleed costs about 0.3 uA at ff_hot
 xmp57  ADB    PASS   VL   VL   sg13_hv_pmos w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 1/200 of xmp50
 xmn58  ADB    ADB    VSS  VSS  sg13_hv_nmos w=1u   l=4u   ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn59  IB     ADB    VSS  VSS  sg13_hv_nmos w=0.5u l=4u   ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ half of xmn58 into the IB diode
