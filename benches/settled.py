@@ -12,7 +12,8 @@ run twice in SIGNOFF_DIR:
 2. loopN.sp: the same circuit with every node of that last point as a
    .nodeset, followed by the deck's own .control block (its operating point
    and checks, then its DC, AC or temperature sweeps and transient). Up to
-   four solver settings are tried (SOLVERS); the first clean run is printed.
+   four solver settings are tried (SOLVERS, without KLU for a deck with a
+   noise analysis); the first clean run is printed.
 
 Newton then starts from the settled working point, so the analyses do not
 depend on a guessed operating point. The script prints
@@ -37,8 +38,17 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) abor
 # models at some corners; each setting is tried in turn, in this order, and
 # the first run free of the lines above is the one printed
 SOLVERS = ["klu pivrel=1e-2", "pivrel=1e-2", "klu", "pivrel=1e-3"]
+# ngspice has no noise analysis with KLU
+NOISE = re.compile(r"^\s*noise\s", re.M | re.I)
 STANDARD = {"HEADER", "NETLIST", "DIR", "SEED", "CORNER", "PROCESS", "VDD",
             "TEMP", "RES", "CAP", "HBT"}
+
+
+def solvers(control):
+    """The solver settings to try for a control block, in order."""
+    if NOISE.search(control):
+        return [options for options in SOLVERS if "klu" not in options]
+    return list(SOLVERS)
 
 
 def fail(message):
@@ -192,7 +202,7 @@ def main(argv):
 
     nodesets = nodeset_lines(voltages, source_nodes(circuit))
     reasons = []
-    for attempt, options in enumerate(SOLVERS, start=1):
+    for attempt, options in enumerate(solvers(control), start=1):
         loop = folder / f"loop{attempt}.sp"
         loop.write_text("\n".join([
             prologue, circuit, params, f".option {options}", nodesets,

@@ -81,3 +81,12 @@ def test_error_lines_are_caught():
                  "doAnalyses: TRAN:  Timestep too small"]:
         assert settled.ERROR.search(line), line
     assert not settled.ERROR.search("Note: Starting dynamic gmin stepping")
+
+
+def test_noise_decks_skip_klu():
+    # a deck with a noise analysis gets only the sparse solver settings, in order
+    assert settled.solvers(".control\nop\nnoise v(vbg) vdd dec 20 0.1 100k\n.endc") == [
+        "pivrel=1e-2", "pivrel=1e-3"]
+    assert settled.solvers(".control\nop\nac dec 10 1 1g\n.endc") == settled.SOLVERS
+    # a vector named noise is not an analysis
+    assert "klu" in settled.solvers(".control\nlet noisefloor = 1\n.endc")[0]
