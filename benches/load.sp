@@ -24,10 +24,12 @@ Iload  vreg 0      pwl(0 0 30u 0 35u 10u 80u 10u 85u 100u 120u 100u 125u 10u)
 
 .control
 save v(vbg) v(vreg) v(x1.xopen.boost)
+save @iload[current]
 let failures   = 0
 let undershoot = -1
 
 tran 20n 160u
+wrdata load.txt v(vreg) @iload[current]
 
 * ------------------------------------------------------------------------------
 * Settled 10 uA value

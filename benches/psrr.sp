@@ -52,6 +52,10 @@ if vbg_db > 999 | vdd_db > 999
   let failures = failures + 1
 end
 
+* wider sweep for the datasheet curve, from the same operating point
+ac dec 10 1 10meg
+wrdata psrr.txt vdb(vbg) vdb(vdd)
+
 * ------------------------------------------------------------------------------
 * Settled transient
 * ------------------------------------------------------------------------------

@@ -93,6 +93,7 @@ if failures = 0
   let loop  = -1/(1 - 1/(2*(ac1.i1*v2 - ac1.v1*i2) + ac1.v1 + i2))
   let gain  = db(loop)
   let phase = 180/pi*cph(loop)
+  wrdata loop_gain.txt gain phase
 end
 .endc
 

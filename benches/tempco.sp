@@ -56,6 +56,7 @@ foreach stop 105 -40
     end
   end
   let sweeps = sweeps + 1
+  wrdata vbg_temp_$stop v(vbg)
 
   let sweep_max = -1
   let sweep_min = -1

@@ -34,6 +34,7 @@ Creg   vreg 0      100p
 .control
 save v(vdd) v(vbg) v(vreg) v(x1.xopen.boost) v(x1.xopen.n1) v(x1.xopen.ve)
 +    v(x1.xopen.n2) v(x1.xopen.xcore.e11)
+save v(pd)
 let worst_ready = 0
 let worst_vce = 0
 let failures = 0
@@ -43,6 +44,7 @@ let failures = 0
 * ------------------------------------------------------------------------------
 * Max step 20 ns, because the 10 ns PD edges need it.
 tran 20n 125u 0 20n
+wrdata wake.txt v(vdd) v(pd) v(vbg) v(vreg)
 let vce10 = v(x1.xopen.n1) - v(x1.xopen.ve)
 let vce11 = v(x1.xopen.n2) - v(x1.xopen.xcore.e11)
 let a = vecmax(vce10)
