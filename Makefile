@@ -14,7 +14,7 @@ DEVICES := sg13_hv_nmos sg13_hv_pmos sg13_lv_pmos
 CORNERS := tt ss_cold ff_hot
 TABLES  := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),build/gmid/$(device)_$(corner).csv))
 
-.PHONY: all build gmid layout plot plot-layout check crossings clean
+.PHONY: all build gmid layout plot plot-layout plots check crossings clean
 
 # ------------------------------------------------------------------------------
 # Typical figures
@@ -45,6 +45,13 @@ plot: $(TABLES)
 
 plot-layout: layout
 	$(PYTHON) scripts/plot_layout.py build/gds/huira_core.gds --out doc/huira_core_layout.png
+
+# ------------------------------------------------------------------------------
+# Datasheet curves
+# ------------------------------------------------------------------------------
+
+plots: layout
+	$(PYTHON) scripts/plots.py --simulate
 
 # ------------------------------------------------------------------------------
 # Test
