@@ -8,6 +8,8 @@ huira load bench
 
 .include $ROOT/cells/huira.sp
 
+.param creg = 100p
+
 * ------------------------------------------------------------------------------
 * Supply, power-down and loads
 * ------------------------------------------------------------------------------
@@ -19,7 +21,7 @@ Rpd    pdrive pd   1k
 X1     vdd 0 pd vbg vreg huira
 
 Cvbg   vbg  0      2p
-Creg   vreg 0      100p
+Creg   vreg 0      {creg}
 Iload  vreg 0      pwl(0 0 30u 0 35u 10u 80u 10u 85u 100u 120u 100u 125u 10u)
 
 .control

@@ -3,9 +3,9 @@ huira stab_ldo bench
 * stab_ldo.sp -- LDO loop gain and margins, Tian's method
 * ==============================================================================
 * The loop is broken between VREG and VFB. Vi and Ii inject at VREG, which
-* keeps the 100 pF, the bleed and the load current. Both carry no DC, so the
-* working point is untouched. T is the return ratio, so its phase starts near
-* 0 deg when the feedback is negative at DC.
+* keeps the rail capacitor, the bleed and the load current. Both carry no DC,
+* so the working point is untouched. T is the return ratio, so its phase
+* starts near 0 deg when the feedback is negative at DC.
 *
 * MP50 headroom (VSD - VDSAT) is printed from the PSP operating point, which
 * needs the schematic netlist because extracted devices are renamed.
@@ -15,6 +15,7 @@ huira stab_ldo bench
 .include $ROOT/cells/huira.sp
 
 .param iload = 0
+.param creg  = 100p
 
 * ------------------------------------------------------------------------------
 * Supply, power-down and loads
@@ -27,7 +28,7 @@ Rpd    pdrive pd   1k
 X1     vdd 0 pd vbg vbg vreg vfb gate gate huira_open
 
 Cvbg   vbg  0      2p
-Creg   vreg 0      100p
+Creg   vreg 0      {creg}
 * The load current fades out below 0.6 V, so that the rail is not pulled
 * below ground before it is up. At the working point it is flat, exactly iload
 * with no conductance, as a current sink. With it the settling power-up of
