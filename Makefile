@@ -14,7 +14,7 @@ DEVICES := sg13_hv_nmos sg13_hv_pmos sg13_lv_pmos
 CORNERS := tt ss_cold ff_hot
 TABLES  := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),build/gmid/$(device)_$(corner).csv))
 
-.PHONY: all build gmid layout plot plot-layout check crossings clean
+.PHONY: all build gmid layout plot plot-layout check crossings cap-range clean
 
 # ------------------------------------------------------------------------------
 # Typical figures
@@ -55,11 +55,14 @@ check: build
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------------------
-# Corner crossings, outside check
+# Corner crossings and rail capacitor range, outside check
 # ------------------------------------------------------------------------------
 
 crossings:
 	$(PYTHON) scripts/crossings.py --simulate
+
+cap-range:
+	$(PYTHON) scripts/cap_range.py --simulate
 
 clean:
 	rm -rf build

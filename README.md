@@ -129,7 +129,7 @@ model_agreement pending) and huira_core SIGNOFF PASS.
 
 ## 3. Use
 
-Three commands drive the project.
+The commands below drive the project.
 
 | command      | what it does                                                                 |
 |--------------|------------------------------------------------------------------------------|
@@ -137,6 +137,7 @@ Three commands drive the project.
 | `make check` | builds everything from source (gm/ID tables, the drawn core's GDS and its rule script), runs `signoff run` whole on every configuration in signoff/, then the pytest tests |
 | `make plot-layout` | redraws doc/huira_core_layout.png from the GDS |
 | `make crossings` | runs each block's shortest testbench at the corner crossings and rewrites the tables of doc/crossings.rst |
+| `make cap-range` | runs the stab_ldo and load testbenches over a set of rail capacitors and rewrites doc/cap_range.rst, the stable range of the rail capacitor |
 
 `make check` is the test command, and `.ci/run` installs what it needs and
 calls it. The project needs `signoff` on the PATH, together with ngspice 45 and
@@ -152,7 +153,7 @@ failing item is listed in signoff/pending with its reason.
 | cells/    | one hand-written SPICE subcircuit per block, and the top level  |
 | benches/  | one ngspice testbench per row of the limits, and settled.py, which runs the DC, AC and loop-gain testbenches from a settled power-up |
 | layout/   | gdstk script of the drawn Brokaw core, and the kit PCell runner  |
-| scripts/  | gm/ID table sweep and plot, HBT and resistor array generator, layout rule script and plot, corner crossings |
+| scripts/  | gm/ID table sweep and plot, HBT and resistor array generator, layout rule script and plot, corner crossings, rail capacitor range |
 | signoff/  | sign-off configuration, the locked limits and the pending list; crossings/ holds the crossing corners, outside CI |
-| doc/      | design review, design failures, corner crossings, gm/ID and layout plots |
+| doc/      | design review, design failures, corner crossings, rail capacitor range, gm/ID and layout plots |
 | tests/    | pytest tests of the project's own Python                         |
