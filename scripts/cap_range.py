@@ -9,9 +9,11 @@ import json
 import os
 import pathlib
 import shlex
+import signal
 import subprocess
 import sys
 import threading
+import time
 import tomllib
 
 from crossings import grid, holds as within
@@ -42,6 +44,10 @@ WORDS = {
 
 WORKERS = 2
 BUDGET_MINUTES = 30
+# A point takes one to three minutes. At 47 pF, tt and no load, the second
+# solver setting of benches/settled.py ran for over eleven minutes without a
+# result, so a point is stopped at this limit and recorded as such.
+POINT_MINUTES = 10
 # CPU time charged to a point still running when the budget is checked
 GUESS_SECONDS = 90
 
@@ -108,7 +114,9 @@ def holds(spec, value):
 
 
 def verdict(entry, rows):
-    """met, missed or no value for one finished point."""
+    """met, missed, no value or stopped for one finished point."""
+    if "stopped_s" in entry:
+        return "stopped"
     values = [entry["figures"].get(name) for name in FIGURES[entry["bench"]]]
     if any(value is not None and not holds(rows[name], value)
            for name, value in zip(FIGURES[entry["bench"]], values)):
@@ -136,12 +144,56 @@ def read_values(folder, rows):
     return figures
 
 
-def simulate(point, run, rows):
+def descendants(root):
+    """Process ids below root, children before their own children."""
+    children = {}
+    for stat in pathlib.Path("/proc").glob("[0-9]*/stat"):
+        try:
+            fields = stat.read_text().rpartition(")")[2].split()
+        except OSError:
+            continue
+        children.setdefault(int(fields[1]), []).append(int(stat.parent.name))
+    found, queue = [], [root]
+    while queue:
+        pid = queue.pop(0)
+        for child in children.get(pid, []):
+            found.append(child)
+            queue.append(child)
+    return found
+
+
+def cpu_seconds(pid):
+    """CPU time of a live process and of the children it has waited for."""
+    try:
+        fields = pathlib.Path(f"/proc/{pid}/stat").read_text().rpartition(")")[2].split()
+    except OSError:
+        return 0.0
+    return sum(int(value) for value in fields[11:15]) / os.sysconf("SC_CLK_TCK")
+
+
+def stop(process):
+    """Terminate a run and its simulators, returning their CPU time so far.
+
+    signoff starts each command bench in a session of its own, so the
+    simulators are found by their parents and terminated one by one.
+    """
+    below = descendants(process.pid)
+    spent = sum(cpu_seconds(pid) for pid in below)
+    for pid in [process.pid] + below:
+        try:
+            os.kill(pid, signal.SIGTERM)
+        except ProcessLookupError:
+            pass
+    return spent
+
+
+def simulate(point, run, rows, limit_s):
     words = command(point, run)
     folder = ROOT / run / key(point)
     folder.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     started = datetime.datetime.now()
+    stopped, orphans = None, 0.0
     # the log sits beside the folder, which signoff empties when it starts
     log_path = folder.parent / (folder.name + ".log")
     with log_path.open("w") as log:
@@ -149,17 +201,28 @@ def simulate(point, run, rows):
                                    stdout=log, stderr=subprocess.STDOUT)
         # wait4 gives this run's own CPU time, with ngspice's, while the
         # other worker's run goes on
-        _, status, usage = os.wait4(process.pid, 0)
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            elapsed = (datetime.datetime.now() - started).total_seconds()
+            if stopped is None and elapsed > limit_s:
+                stopped = round(elapsed)
+                orphans = stop(process)
+            time.sleep(2)
         process.returncode = os.waitstatus_to_exitcode(status)
     creg, bench, corner, load = point
-    return {
+    entry = {
         "creg": creg, "bench": bench, "corner": corner, "load": load,
         "command": shlex.join(words),
         "date": started.date().isoformat(),
-        "cpu_s": round(usage.ru_utime + usage.ru_stime, 1),
+        "cpu_s": round(usage.ru_utime + usage.ru_stime + orphans, 1),
         "returncode": process.returncode,
-        "figures": read_values(folder, rows),
+        "figures": read_values(folder, rows) if stopped is None else {},
     }
+    if stopped is not None:
+        entry["stopped_s"] = stopped
+    return entry
 
 
 def source_state():
@@ -173,11 +236,12 @@ def source_state():
 class Sweep:
     """Hands out points to the workers, walking each side outward."""
 
-    def __init__(self, record, rows, run, budget_s):
+    def __init__(self, record, rows, run, budget_s, limit_s):
         self.record = record
         self.rows = rows
         self.run = run
         self.budget_s = budget_s
+        self.limit_s = limit_s
         self.spent_s = 0.0
         self.running = {side: 0 for side in SIDES}
         self.running["nominal"] = 0
@@ -242,7 +306,7 @@ class Sweep:
             side, point = self.take()
             if point is None:
                 return
-            entry = simulate(point, self.run, self.rows)
+            entry = simulate(point, self.run, self.rows, self.limit_s)
             entry["sources"] = self.state
             print(f"cap_range: {key(point)} {verdict(entry, self.rows)}, "
                   f"{entry['cpu_s']:.0f} s CPU, {entry['figures']}", flush=True)
@@ -272,21 +336,24 @@ def capacitor_state(creg, record, rows):
 
 
 def walk(record, rows):
-    """For each side: the capacitances met in a row, the failing one and its
-    failing points, and the reason each capacitance beyond it was left."""
+    """For each side: the capacitances met in a row, the first one that is
+    not and its points that decide it, and why each later one was left."""
     sides = {}
     for side, values in SIDES.items():
         met, failing, failures, stopped, left = [], None, [], None, {}
         for creg in values:
-            if failing or stopped:
-                left[creg] = "beyond a failing value" if failing else "CPU budget"
+            if failing:
+                left[creg] = f"walk left at {capacitance(failing)}"
+                continue
+            if stopped:
+                left[creg] = "CPU budget"
                 continue
             state, bad = capacitor_state(creg, record, rows)
             if state == "met":
                 met.append(creg)
             elif state == "failed":
                 failing, failures = creg, bad
-                left[creg] = "already failed"
+                left[creg] = "capacitance already failed"
             else:
                 stopped = creg
                 left[creg] = "CPU budget"
@@ -309,17 +376,24 @@ def load_text(load):
     return "no load" if farads(load) == 0 else f"{farads(load) * 1e6:g} uA"
 
 
+def where_text(entry):
+    if entry["load"] is None:
+        return entry["corner"]
+    return f"{entry['corner']} with {load_text(entry['load'])}"
+
+
 def failure_text(entry, rows):
-    where = entry["corner"] if entry["load"] is None else f"{entry['corner']} with {load_text(entry['load'])}"
+    if "stopped_s" in entry:
+        return (f"its run at {where_text(entry)} was stopped after "
+                f"{entry['stopped_s'] / 60:.0f} minutes without a result")
     names = FIGURES[entry["bench"]]
-    missing = [WORDS[name] for name in names if entry["figures"].get(name) is None]
-    parts = [f"a {WORDS[name]} of {entry['figures'][name]:.1f} {rows[name]['unit']}"
-             for name in names
-             if entry["figures"].get(name) is not None and not holds(rows[name], entry["figures"][name])]
-    text = f"has {' and '.join(parts)}" if parts else ""
+    values = entry["figures"]
+    parts = [f"a {WORDS[name]} of {values[name]:.1f} {rows[name]['unit']}"
+             for name in names if values.get(name) is not None and not holds(rows[name], values[name])]
+    missing = [WORDS[name] for name in names if values.get(name) is None]
     if missing:
-        text += f"{' and ' if parts else ''}gives no {' and no '.join(missing)}"
-    return f"{text} at {where}"
+        parts.append(f"no {' and no '.join(missing)}")
+    return f"it gives {' and '.join(parts)} at {where_text(entry)}"
 
 
 def cell(entry, name, rows):
@@ -327,7 +401,7 @@ def cell(entry, name, rows):
         return "–"
     value = entry["figures"].get(name)
     if value is None:
-        return "no value"
+        return "stopped" if "stopped_s" in entry else "no value"
     return f"{value:.1f}" if holds(rows[name], value) else f"**{value:.1f}**"
 
 
@@ -344,10 +418,9 @@ def result_rows(record, rows, sides):
             step = cell(entries[("load", None)], "undershoot_mv", rows)
             finished = [entry for entry in entries.values() if entry is not None]
             verdicts = {verdict(entry, rows) for entry in finished}
-            if "missed" in verdicts:
-                result = "missed"
-            elif "no value" in verdicts:
-                result = "no value"
+            bad = [name for name in ("missed", "no value", "stopped") if name in verdicts]
+            if bad:
+                result = bad[0]
             elif len(finished) == len(entries):
                 result = "met"
             else:
@@ -359,33 +432,37 @@ def result_rows(record, rows, sides):
 
 def dates(record):
     days = sorted(entry["date"] for entry in record.values())
-    if not days:
-        return "no date"
     return days[0] if days[0] == days[-1] else f"{days[0]} to {days[-1]}"
 
 
 def range_sentences(sides, record, rows):
-    nominal, _ = capacitor_state(NOMINAL, record, rows)
     lower = sides["lower"]["met"][-1] if sides["lower"]["met"] else NOMINAL
     upper = sides["upper"]["met"][-1] if sides["upper"]["met"] else NOMINAL
     lines = [f"The LDO meets the three limits at every corner and both loads for a rail "
              f"capacitance from {capacitance(lower)} to {capacitance(upper)}."]
     for side, word in (("lower", "Below"), ("upper", "Above")):
         state = sides[side]
-        edge = state["met"][-1] if state["met"] else NOMINAL
+        edge = capacitance(state["met"][-1] if state["met"] else NOMINAL)
         if state["failing"]:
-            misses = ", and ".join(failure_text(entry, rows) for entry in state["failures"])
-            lines.append(f"{word} {capacitance(edge)}, {capacitance(state['failing'])} {misses}.")
+            failing = capacitance(state["failing"])
+            texts = " and ".join(failure_text(entry, rows) for entry in state["failures"])
+            if all("stopped_s" in entry for entry in state["failures"]):
+                lines.append(f"{word} {edge}, {failing} met every limit where it was measured, "
+                             f"but {texts}, so it is left out of the range.")
+            else:
+                lines.append(f"{word} {edge}, {failing} is out of the range because {texts}.")
         elif state["stopped"]:
-            lines.append(f"No failing value was reached {word.lower()} {capacitance(edge)}, because the "
-                         f"runs of {capacitance(state['stopped'])} did not finish within the CPU budget.")
+            lines.append(f"{word} {edge}, the runs of {capacitance(state['stopped'])} did not "
+                         f"finish within the CPU budget, so no bound was reached.")
         else:
-            lines.append(f"No value {word.lower()} {capacitance(NOMINAL)} failed, and "
-                         f"{capacitance(edge)} is the last one tried.")
-    if nominal != "met":
-        lines.append(f"At {capacitance(NOMINAL)} only the points marked in the table were run here. "
-                     f"That value is the limits' own condition, judged at every corner and both "
-                     f"loads by the whole sign-off run (huira README, section 2).")
+            lines.append(f"{word} {capacitance(NOMINAL)} no value failed, and {edge} is the "
+                         f"last one tried.")
+    run = sum(record.get(key(point)) is not None for point in points(NOMINAL, "upper"))
+    if run < len(points(NOMINAL, "upper")):
+        lines.append(f"At {capacitance(NOMINAL)}, {run} of the {len(points(NOMINAL, 'upper'))} "
+                     f"points were run here. That value is the limits' own condition, which the "
+                     f"whole sign-off run judges at every corner and both loads (huira README, "
+                     f"section 2).")
     return lines
 
 
@@ -405,12 +482,12 @@ def document(record, rows, run):
     cpu_minutes = sum(entry["cpu_s"] for entry in record.values()) / 60
     sources = sorted({entry.get("sources", "unknown") for entry in record.values()})
     pm, gm, undershoot = rows["phase_margin_deg"], rows["gain_margin_db"], rows["undershoot_mv"]
-    example = shlex.join(command((SIDES["upper"][0], "stab_ldo", "ff_hot", "0"), run))
+    loop = shlex.join(command((SIDES["upper"][0], "stab_ldo", "ff_hot", "0"), run))
     step = shlex.join(command((SIDES["lower"][0], "load", "ff_hot", None), run))
 
     title = "huira rail capacitor range"
     lines = ["=" * len(title), title, "=" * len(title), "",
-             f".. Generated by scripts/cap_range.py with ``make cap-range``. Edit the script, not this file.",
+             ".. Generated by scripts/cap_range.py with ``make cap-range``. Edit the script, not this file.",
              "",
              "1. Stable range", "===============", ""]
     lines += wrap("The output LDO regulates VREG to VBG and is compensated by a capacitor "
@@ -421,35 +498,32 @@ def document(record, rows, run):
     lines.append("")
     lines += wrap(" ".join(range_sentences(sides, record, rows)))
     lines += ["", "2. Runs", "=======", ""]
-    lines += wrap(f"This document is generated by scripts/cap_range.py, which ``make "
-                  f"cap-range`` runs. Every figure below comes from ``signoff sim`` at the "
-                  f"corner named in its row, with the Brokaw core extracted from its drawn layout and the other "
-                  f"blocks from their schematics (signoff's values.csv labels them schematic). "
-                  f"Each point is one run of one testbench at one corner, one load and one "
-                  f"capacitance, as in the two examples below.")
-    lines += ["", "::", "", f"   {example}", f"   {step}", ""]
+    lines += wrap("This document is generated by scripts/cap_range.py, which ``make "
+                  "cap-range`` runs. Every figure below comes from ``signoff sim`` at the "
+                  "corner named in its row, with the Brokaw core extracted from its drawn "
+                  "layout and the other blocks from their schematics (signoff's values.csv "
+                  "labels them schematic). Each point is one run of one testbench at one "
+                  "corner, one load and one capacitance, as in the two examples below.")
+    lines += ["", "::", "", f"   {loop}", f"   {step}", ""]
     lines += wrap(f"The rail capacitor is the deck parameter creg of the stab_ldo and load "
                   f"testbenches. The runs were made on {dates(record)} on the sources of "
                   f"commit {', '.join(sources)} and took {cpu_minutes:.1f} minutes of CPU "
                   f"time, at most two at a time. Each side was walked outward from "
-                  f"{capacitance(NOMINAL)} and left at its first value that failed at some "
-                  f"corner, and the runs stop when the CPU budget is spent.")
+                  f"{capacitance(NOMINAL)} and left at its first value that did not meet "
+                  f"every limit at every corner. A point that runs too long is stopped and "
+                  f"recorded without figures, and no new point is started once the CPU "
+                  f"budget is spent.")
     lines += ["", "3. Results", "==========", ""]
     lines += wrap(f"The margins and the undershoot of every point are listed below. The "
                   f"limits are a phase margin of {limit_text(pm)} and a gain margin of "
-                  f"{limit_text(gm)} with no load (0) and with 100 uA (100u), and an undershoot "
-                  f"of {limit_text(undershoot)} for the 10 to 100 uA step with 5 us edges. "
-                  f"Values that miss a limit are in bold, and a dash marks a point that was "
-                  f"not run.")
+                  f"{limit_text(gm)} with no load (0) and with 100 uA (100u), and an "
+                  f"undershoot of {limit_text(undershoot)} for the 10 to 100 uA step with "
+                  f"5 us edges. Values that miss a limit are in bold, and a dash marks a "
+                  f"point that was not run.")
     lines.append("")
     header = ["C rail", "corner", "PM 0 (deg)", "GM 0 (dB)", "PM 100u (deg)",
               "GM 100u (dB)", "undershoot (mV)", "result", "source"]
     lines += grid(header, result_rows(record, rows, sides))
-    lines.append("")
-    lines += wrap("A point was not run for one of three reasons: its capacitance had "
-                  "already failed at another point (already failed), a nearer capacitance "
-                  "on the same side had failed (beyond a failing value), or the CPU budget "
-                  "was spent.")
     return "\n".join(lines) + "\n"
 
 
@@ -464,6 +538,8 @@ def main(argv=None):
     parser.add_argument("--rerun", action="store_true", help="forget the record first")
     parser.add_argument("--budget", type=float, default=BUDGET_MINUTES,
                         help="CPU minutes that the new runs may take")
+    parser.add_argument("--point-minutes", type=float, default=POINT_MINUTES,
+                        help="wall time after which a point is stopped")
     parser.add_argument("--run", default=RUN, help="folder of the runs and their record")
     args = parser.parse_args(argv)
 
@@ -474,7 +550,7 @@ def main(argv=None):
         record = json.loads(path.read_text())
     if args.simulate:
         path.parent.mkdir(parents=True, exist_ok=True)
-        Sweep(record, rows, args.run, args.budget * 60).start(path)
+        Sweep(record, rows, args.run, args.budget * 60, args.point_minutes * 60).start(path)
     if not record:
         raise SystemExit(f"cap_range: no runs in {path}")
 

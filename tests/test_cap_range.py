@@ -42,6 +42,8 @@ def test_verdict_of_missed_and_missing_figures():
     assert cap_range.verdict(entry(point, phase_margin_deg=41.7, gain_margin_db=50.0), ROWS) == "missed"
     assert cap_range.verdict(entry(point, phase_margin_deg=50.0), ROWS) == "no value"
     assert cap_range.verdict(entry(point, phase_margin_deg=50.0, gain_margin_db=12.0), ROWS) == "met"
+    stopped = dict(entry(point), stopped_s=700)
+    assert cap_range.verdict(stopped, ROWS) == "stopped"
 
 
 def test_walk_stops_each_side_at_its_first_failure():
@@ -53,7 +55,7 @@ def test_walk_stops_each_side_at_its_first_failure():
     sides = cap_range.walk(record, ROWS)
     assert sides["lower"]["met"] == ["68p"]
     assert sides["lower"]["failing"] == "47p"
-    assert sides["lower"]["left"]["33p"] == "beyond a failing value"
+    assert sides["lower"]["left"]["33p"] == "walk left at 47 pF"
     assert sides["upper"]["met"] == []
     assert sides["upper"]["failing"] == "150p"
 
