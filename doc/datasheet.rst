@@ -1,0 +1,659 @@
+===============
+huira datasheet
+===============
+
+1. Description
+==============
+
+huira is an always-on reference-and-regulator hard macro on IHP SG13G2. It
+runs from the 3.0 to 3.6 V I/O rail and produces a 1.2 V bandgap reference
+(VBG) and a capless 1.2 V rail (VREG) that supplies up to 100 uA into 100 pF.
+It draws at most 30 uA, powers down when PD is asserted and is ready again
+within 20 us of PD release.
+
+A self-biased Brokaw core generates the bandgap voltage at the bases of two
+arrays of identical npn13G2 transistors, Q10 and Q11, with 128 units each. The
+core works at the zero-TC point of npn13G2, about 1.02 V at the bases. An
+sg13_hv PMOS mirror of 16 x 10 um units sets the 4:1 current ratio that gives
+the PTAT term, with two units in parallel for M10 and two in series for M11. A
+compensated two-transistor sg13_hv follower (M14, M15) closes the core loop
+and lifts the base voltage to VBG through an rhigh divider of 9 over 54
+units. Its output transistor runs near 1 uA, and a 2 pF MIM capacitor on N1
+sets the dominant pole of the core loop.
+
+The core runs from a local supply VL, which the pre-regulator derives from
+VDD through an sg13_hv PMOS pass device (MP20). The pre-regulator holds the
+mirror node N2 at VBG, so both HBT collectors sit at VBG and the Early effect
+drops out of VBG. It has an AC loop through C_PFB and a DC loop through the
+VFB pair M24:M25. The DC loop is kept weak and VL is damped by C_VL (10.6 pF),
+because the output LDO loads VL with a pole pair (huira design failures,
+section 2.5).
+
+The output LDO regulates VREG to VBG from VL. It is a five-transistor OTA with
+a PMOS input pair that drives an sg13_hv PMOS pass device (MP50), compensated
+by a 3.75 pF Miller capacitor in series with 118 kohm. A fixed bleed of
+4 x 55 kohm of rppd from the rail keeps MP50 conducting with no external
+load, and its current is part of the supply current. The OTA's tail also
+follows the load through a 1/200 copy of the pass device.
+
+The bias block buffers PD and contains a gated rhigh master of 5 Mohm, which
+feeds the pre-regulator (IB_PRE) and the start-up reference (IB_SU). The OTA
+is biased from a second source that holds the VGS of a weak-inversion NMOS
+across 3.1 Mohm of rhigh, whose current moves little over the corners. The
+start-up block compares the mirrored core current with a PMOS current
+reference, and after PD release it brings VL up, takes the core out of its
+zero-current state and then lets the rail rise (section 6).
+
+The block diagram is shown below.
+
+::
+
+    VDD ─┬───────────────┬────────────────────────────────┬──────────────┐
+         │               │                                │              │
+     PD ─┤  huira_bias   ├─ IB_PRE, IB_LDO, IB_SU         │              │
+         └───────────────┘                                │              │
+         ┌───────────────┐  PFB   ┌───────────────┐  VL  ┌┴────────────┐ │
+         │ huira_startup ├───────►│ huira_prereg  ├──┬──►│ huira_core  │ │
+         │ sense, HOLD,  │◄── N2 ─┤ MP20, M24:M25,│◄─┼N2─┤ Q10, Q11,   │ │
+         │ BOOST, kick   ├─ KICK ─┼───────────────┼──┼──►│ follower,   ├─┼─► VBG
+         └───────────────┘        └───────────────┘  │   │ divider     │ │
+                                                     │   └─────────────┘ │
+                                                     │   ┌─────────────┐ │
+                                                     └──►│ huira_ldo   ├─┴─► VREG
+                                                         │ OTA, MP50   │
+                                                         └─────────────┘
+
+The five blocks are listed below. Each is a hand-written SPICE subcircuit,
+and the top level (huira) only wires them.
+
+=============  =============  ========================================================
+block          cell           contents
+=============  =============  ========================================================
+core           huira_core     Q10 and Q11 (128 npn13G2 units each), mirror M10:M11,
+                              follower M14:M15, divider, C1
+pre-regulator  huira_prereg   pass device MP20, VFB pair M24:M25, C_PFB with RZ, C_VL,
+                              slew boosts, hold
+start-up       huira_startup  core current sense, HOLD, BOOST, VL limiter, kicks into
+                              N1, VBG and VL
+bias           huira_bias     PD buffer, gated rhigh master, VGS-referenced LDO bias
+LDO            huira_ldo      five-transistor OTA, pass device MP50, Miller
+                              compensation, rppd bleed
+=============  =============  ========================================================
+
+Only the core is drawn. The other four blocks exist as schematics with
+estimated wire loads.
+
+2. Pins
+=======
+
+The pins of the macro are listed below.
+
+====  =========  =========================  ============================
+pin   direction  function                   range
+====  =========  =========================  ============================
+VDD   supply     I/O rail                   3.0 to 3.6 V
+VSS   ground     substrate and return       0 V
+PD    input      power-down, asserted high  VIL 0.3 VDD, VIH 0.7 VDD
+VBG   output     bandgap reference          1.2 V, gate loads up to 2 pF
+VREG  output     capless rail               1.2 V, 0 to 100 uA, 100 pF
+====  =========  =========================  ============================
+
+PD has no internal pull-up or pull-down and must be driven. Its levels are
+those of a CMOS inverter on VDD and were not swept, because every testbench
+drives PD from rail to rail through 1 kohm. VBG drives gate loads only. Every testbench loads it with 2 pF and no DC current, and a DC
+load on VBG was not simulated.
+
+3. Operating conditions
+=======================
+
+The macro is specified over the ranges below, which are those of the
+specification.
+
+============================  =======  ===  =======  ====
+parameter                     min      typ  max      unit
+============================  =======  ===  =======  ====
+supply voltage (VDD)          3.0      3.3  3.6      V
+temperature                   -40      27   105      C
+rail load current (VREG)      0             100      uA
+rail capacitor (VREG to VSS)           100           pF
+VBG load, gates only                        2        pF
+PD low level                  0             0.3 VDD  V
+PD high level                 0.7 VDD       VDD      V
+============================  =======  ===  =======  ====
+
+The rail capacitor is the 100 pF of the specification, and every signoff
+testbench uses exactly that value. The supply may ramp up with PD high or
+low. Ramps of 10, 30 and 200 us with PD held low are covered by the wake
+testbench (section 6.2).
+
+The sg13_hv devices see up to 3.6 V of gate-source voltage at the top of the
+supply range, because the PD buffer, the hold switches and the pass gates
+swing from rail to rail. The SG13G2 process specification states 3.3 V for
+these devices at 27 C. The kit's own I/O cell library uses the same devices
+and is characterised at 3.6 V, and the macro relies on that rating.
+
+4. Electrical characteristics
+=============================
+
+4.1 Corners and runs
+--------------------
+
+Two runs give most figures of this datasheet. The whole run is the one
+named in the README's results table, made by ``make check`` (``signoff run
+signoff/huira.toml`` and ``signoff run signoff/huira_core.toml``) at the
+three corners of the specification's limits. The crossing run is the run
+given in huira corner crossings, section 1.2, with its command::
+
+   signoff sim signoff/crossings/huira_crossings.toml dc line stab_prereg startup stab_ldo load pd --corner ss_cold_bcs,ff_hot_wcs,ff_hot_lowv -j 6 --out build/sim/crossings
+
+It runs each block's shortest testbench at three crossings of the
+specification's ranges, outside CI. In both runs every testbench simulates
+the macro with the Brokaw core extracted from its drawn layout and the other
+four blocks as schematics. The values.csv of signoff labels every figure
+"schematic", so the source given here follows the configuration instead.
+
+The corners and crossings are defined in the table below. Typical is tt.
+
+===========  ===  =======  =====  ===  ===  ===  ===================
+corner       MOS  VDD (V)  T (C)  res  cap  hbt  used in
+===========  ===  =======  =====  ===  ===  ===  ===================
+tt           tt   3.3      27     typ  typ  typ  whole run (typical)
+ss_cold      ss   3.0      -40    wcs  wcs  wcs  whole run
+ff_hot       ff   3.6      105    bcs  bcs  bcs  whole run
+ss_cold_bcs  ss   3.0      -40    bcs  bcs  wcs  crossing run
+ff_hot_wcs   ff   3.6      105    wcs  wcs  bcs  crossing run
+ff_hot_lowv  ff   3.0      105    bcs  bcs  bcs  crossing run
+===========  ===  =======  =====  ===  ===  ===  ===================
+
+4.2 Characteristics
+-------------------
+
+The table below gives every row of the specification's limits that the
+transistors measure, except the loop margins, which are in section 8. Every
+figure is from the extracted core. For each row, minimum and maximum are
+taken over the three corners of the whole run and, on a second line, over
+the crossings of the crossing run where the row was run there. The corner
+that gives each extreme is named in parentheses. Figures that come from the
+model (model_agreement and noise_0p1_10hz) are not yet available and belong
+to section 9.
+
++--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
+| parameter (row), unit          | run      | min             | typ     | max             | limit    | status |
++================================+==========+=================+=========+=================+==========+========+
+| VBG at typical (vbg_typical),  | whole    |                 | 1.199   |                 | 1.182 to | met    |
+| V                              | run      |                 |         |                 | 1.218    |        |
++--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
+| VBG (vbg_corners), V           | whole    | 1.199 (tt)      | 1.199   | 1.203 (ff_hot)  | 1.164 to | met    |
+|                                | run      |                 |         |                 | 1.236    |        |
+|                                +----------+-----------------+---------+-----------------+----------+--------+
+|                                | crossing | 1.182           |         | 1.212           | 1.164 to | met    |
+|                                | run      | (ff_hot_wcs)    |         | (ss_cold_bcs)   | 1.236    |        |
++--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
+| rail error from 1.2 V, no load | whole    | 0.043 (tt)      | 0.043   | 0.467 (ff_hot)  | <= 3     | met    |
+| and 100 uA (rail_corners), %   | run      |                 |         |                 |          |        |
+|                                +----------+-----------------+---------+-----------------+----------+--------+
+|                                | crossing | 0.475           |         | 1.328           | <= 3     | met    |
+|                                | run      | (ff_hot_lowv)   |         | (ff_hot_wcs)    |          |        |
++--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
+| VBG temperature coefficient,   | whole    | 23.2 (tt)       | 23.2    | 38.3 (ss_cold)  | <= 60    | met    |
+| box method, -40 to 105 C       | run      |                 |         |                 |          |        |
+| (vbg_tc), ppm/C                |          |                 |         |                 |          |        |
++--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
+| VBG mismatch sigma, untrimmed, | whole    |                 | 7.23    |                 | <= 8     | met    |
+| 30 samples                     | run      |                 |         |                 |          |        |
+| (vbg_mismatch_sigma), mV       |          |                 |         |                 |          |        |
++--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
+| VBG change, VDD 3.0 to 3.6 V   | whole    | 0 (tt, ss_cold) | 0       | 0.005 (ff_hot)  | <= 1     | met    |
+| (vbg_line_reg), mV             | run      |                 |         |                 |          |        |
+|                                +----------+-----------------+---------+-----------------+----------+--------+
+|                                | crossing | 0 (ss_cold_bcs) |         | 0.007           | <= 1     | met    |
+|                                | run      |                 |         | (ff_hot_wcs)    |          |        |
++--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
+| lowest VDD with VBG within     | whole    | 2.8 (all)       | 2.8     | 2.8 (all)       | <= 2.95  | met    |
+| 1 mV (prereg_headroom), V      | run      |                 |         |                 |          |        |
+|                                +----------+-----------------+---------+-----------------+----------+--------+
+|                                | crossing | 2.8 (all)       |         | 2.8 (all)       | <= 2.95  | met    |
+|                                | run      |                 |         |                 |          |        |
++--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
+| VBG supply rejection at        | whole    | 11.0 (ss_cold)  | 13.4    | 17.0 (ff_hot)   | >= 40,   | missed |
+| 100 kHz (vbg_psrr_100k), dB    | run      |                 |         |                 | stretch  |        |
++--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
+| quiescent supply current, no   | whole    |                 | 18.06   |                 | <= 30    | met    |
+| load, 3.3 V, 27 C (iq), uA     | run      |                 |         |                 |          |        |
++--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
+| power-down supply current, -40 | whole    | 0.019 (ff_hot,  | 0.121   | 0.246 (ss_cold, | <= 0.5   | met    |
+| and 105 C (pd_current), uA     | run      | 105 C)          | (-40 C) | -40 C)          |          |        |
+|                                +----------+-----------------+---------+-----------------+----------+--------+
+|                                | crossing | 0.011           |         | 0.288           | <= 0.5   | met    |
+|                                | run      | (ss_cold_bcs,   |         | (ff_hot_wcs,    |          |        |
+|                                |          | 105 C)          |         | -40 C)          |          |        |
++--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
+| wake-up time, 100 pF           | whole    | 8.58 (tt)       | 8.58    | 14.81 (ff_hot)  | <= 20    | met    |
+| (wake_time), us                | run      |                 |         |                 |          |        |
++--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
+| largest HBT VCE, ramps,        | whole    | 1.420 (ff_hot)  | 1.470   | 1.470 (tt)      | <= 1.5   | met    |
+| power-down and wake-up         | run      |                 |         |                 |          |        |
+| (wake_vce_max), V              |          |                 |         |                 |          |        |
++--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
+| VBG reached from the           | whole    | 1.199 (tt)      | 1.199   | 1.203 (ff_hot)  | >= 1.164 | met    |
+| zero-current state             | run      |                 |         |                 |          |        |
+| (startup_vbg), V               |          |                 |         |                 |          |        |
+|                                +----------+-----------------+---------+-----------------+----------+--------+
+|                                | crossing | 1.182           |         | 1.212           | >= 1.164 | met    |
+|                                | run      | (ff_hot_wcs)    |         | (ss_cold_bcs)   |          |        |
++--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
+| largest HBT VCE in start-up    | whole    | 1.156 (ff_hot)  | 1.298   | 1.347 (ss_cold) | <= 1.5   | met    |
+| (startup_vce_max), V           | run      |                 |         |                 |          |        |
+|                                +----------+-----------------+---------+-----------------+----------+--------+
+|                                | crossing | 1.156           |         | 1.424           | <= 1.5   | met    |
+|                                | run      | (ff_hot_wcs)    |         | (ss_cold_bcs)   |          |        |
++--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
+| rail undershoot, 10 to 100 uA  | whole    | 84.9 (ss_cold)  | 88.7    | 93.6 (ff_hot)   | <= 150   | met    |
+| step, 5 us edges, 100 pF       | run      |                 |         |                 |          |        |
+| (load_undershoot), mV          |          |                 |         |                 |          |        |
+|                                +----------+-----------------+---------+-----------------+----------+--------+
+|                                | crossing | 68.0            |         | 117.4           | <= 150   | met    |
+|                                | run      | (ss_cold_bcs)   |         | (ff_hot_wcs)    |          |        |
++--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
+
+The following notes apply to the table.
+
+* The tempco, psrr, wake, iq and mismatch testbenches were not run at the
+  crossings. Rows that the limits give at typical alone (vbg_typical,
+  vbg_mismatch_sigma, iq) are judged at tt only.
+* The temperature coefficient is taken at each corner's process and supply
+  with temperature swept from -40 to 105 C.
+* The mismatch sigma is that of signoff's fixed seed, 30 samples at tt, with
+  a mean of 1199.12 mV and samples from 1180.3 to 1213.2 mV. The
+  specification states this row on the schematic, while the signoff testbench
+  runs with the core extracted like every other testbench. A run of the
+  schematic alone with the present design was not made. A longer run outside
+  CI (``signoff sim signoff/huira.toml mismatch --samples 100 --seed
+  20261225``, extracted core, on the sources of the whole run) gave a sigma
+  of 5.52 mV with a mean of 1199.06 mV over 100 samples, from 1185.9 to
+  1210.3 mV.
+* The line testbench sweeps VDD from 3.6 V down to 2.8 V, so a headroom of
+  2.8 V means that VBG stayed within 1 mV of its value at the corner's supply
+  down to the end of the sweep.
+* The supply rejection row is a stretch row, printed and missed
+  (section 11.4).
+* The power-down current is given at both ends of the temperature range.
+  Its typical value is the larger of the two at tt.
+
+5. Supply current
+=================
+
+The supply current is measured with no external load on VREG, after the
+macro has woken and settled, as the mean over 5 us. It contains the core,
+the bias, the pre-regulator, the OTA and the rail bleed. The specification
+binds 30 uA at typical, 3.3 V and 27 C (row iq), and the dc testbench
+prints the same figure at every corner without a row of its own. The iq
+testbench runs at tt only, as its row does. The crossing run's figures are
+read from the log of its dc testbench, because no row takes them.
+
+===========  =======  =====  ==============  ==============  =====================================
+corner       VDD (V)  T (C)  dc.idd_ua (uA)  iq.idd_ua (uA)  source, run
+===========  =======  =====  ==============  ==============  =====================================
+tt           3.3      27     18.06           18.06           extracted core, whole run
+ss_cold      3.0      -40    12.58           not run         extracted core, whole run
+ff_hot       3.6      105    29.42           not run         extracted core, whole run
+ss_cold_bcs  3.0      -40    18.52           not run         extracted core, crossing run (dc log)
+ff_hot_wcs   3.6      105    18.98           not run         extracted core, crossing run (dc log)
+ff_hot_lowv  3.0      105    28.96           not run         extracted core, crossing run (dc log)
+===========  =======  =====  ==============  ==============  =====================================
+
+The power-down current is the supply current with PD high, at both ends of
+the temperature range. The pd testbench enters power-down twice, once from
+a supply ramp with PD high and once from the working state, and gives the
+larger of the two 5 us means, each taken while the current is flat or
+falling. The limit is 0.5 uA.
+
+===========  =======  ==========  ==========  ============================
+corner       VDD (V)  -40 C (uA)  105 C (uA)  source, run
+===========  =======  ==========  ==========  ============================
+tt           3.3      0.121       0.051       extracted core, whole run
+ss_cold      3.0      0.246       0.126       extracted core, whole run
+ff_hot       3.6      0.031       0.019       extracted core, whole run
+ss_cold_bcs  3.0      0.027       0.011       extracted core, crossing run
+ff_hot_wcs   3.6      0.288       0.156       extracted core, crossing run
+ff_hot_lowv  3.0      0.026       0.016       extracted core, crossing run
+===========  =======  ==========  ==========  ============================
+
+6. Power-down and wake-up
+=========================
+
+6.1 Power-down sequence
+-----------------------
+
+PD is buffered in the bias block. Its effect on each block is listed below.
+
+=============  ======================================  ======================================
+block          with PD high (power-down)               after PD release
+=============  ======================================  ======================================
+bias           master switched off at the foot of its  master and IB_SU up first, IB_LDO
+               string, mirror gate NB held at VSS,     seeded from the master while BOOST is
+               VGS-referenced source held off          high
+start-up       BUP and the sense node reset, so HOLD   HOLD falls once IB_SU has charged BUP,
+               is high and BOOST low                   then pull-down, kicks and BOOST
+pre-regulator  HOLD pulls GATE to VDD, so MP20 is      PFB pulled down by the start-up until
+               off, and discharges VL and N2 to VSS    VL reaches its limit, then the loop
+core           no supply, VBG falls below 0.1 V        kicked out of its zero-current state
+                                                       into N1 and VBG
+LDO            no bias, VREG discharged by HOLD at     pass gate tied to VL while BOOST is
+               eight times the VL discharge            high, then the rail rises to VBG
+=============  ======================================  ======================================
+
+HOLD is the inverse of BUP, a node that a MIM capacitor keeps low until the
+start-up reference has charged it. The gate of MP20 is therefore held at VDD
+from the first millivolt of a supply ramp, whatever the level of PD.
+
+After PD release the wake-up runs as follows. The start-up pulls PFB down,
+so MP20 conducts and VL rises, while a VL kick keeps PFB from coupling VL
+below ground through C_PFB. Kicks of 2 uA each into N1 and VBG take the core
+out of its zero-current state. They stop once the mirrored core current
+exceeds the start-up reference. A limiter ends the pull-down when VL reaches
+VBG + VSG + about 0.1 V. While the core carries no current the pull-down
+resumes whenever VL falls below that limit, so VL follows the limit up as VBG
+rises. The first trip with the core carrying current ends the pull-down for
+the rest of the wake. BOOST, which doubles the LDO's bias, falls once the
+core carries current and the limiter has tripped. While BOOST is high the
+LDO's pass gate is tied to VL, so the rail stays at 0 V and then rises at the
+OTA's slew rate. A 12 nA timeout sink ends the pull-down after about 30 us
+if the limiter never trips.
+
+6.2 Wake-up time
+----------------
+
+The wake-up time runs from PD release until VBG is within 0.5 % and VREG
+within 2 % of their final values, read as the last time that either leaves
+its band. The final values are the means over the last 3 us of each window.
+The rail carries 100 pF and no load, and VBG carries 2 pF. The wake
+testbench ramps VDD in 10 us with PD high and then makes three wakes (run 1).
+The first follows the ramp and has a 1 us PD pulse 4 us after its release,
+the second follows a 1 us PD pulse from the settled state, and the third
+has a 5 us PD pulse 4 us into a wake. Three more runs ramp VDD in 10, 30
+and 200 us with PD held low and count from VDD within 5 % of its final
+value. A wake in which BOOST is still high at the end of its window voids
+the run. The figure t_ready_us is the worst of the six cases, and the limit
+is 20 us.
+
+The wake-up times of every case are given below, from the wake testbench's
+log (extracted core, whole run).
+
+======================  ===============  =======  ============  ===========
+case                    counted from     tt (us)  ss_cold (us)  ff_hot (us)
+======================  ===============  =======  ============  ===========
+run 1, first wake       last PD release  7.83     13.74         8.11
+run 1, second wake      PD release       7.90     12.16         8.05
+run 1, third wake       last PD release  8.58     13.47         14.57
+10 us ramp, PD low      VDD within 5 %   5.24     11.84         14.07
+30 us ramp, PD low      VDD within 5 %   5.51     7.94          14.01
+200 us ramp, PD low     VDD within 5 %   0        0             14.81
+t_ready_us, worst case                   8.58     13.74         14.81
+======================  ===============  =======  ============  ===========
+
+A wake from the zero-current state with the supply already up is shown by
+the startup testbench, in which VBG first reaches 1.164 V after 2.21 us at
+tt, 4.37 us at ss_cold and 1.59 us at ff_hot (extracted core, whole run).
+
+6.3 Collector-emitter voltage
+-----------------------------
+
+The specification requires every HBT's collector-emitter voltage to stay
+below 1.5 V, start-up included. Low-voltage PMOS clamps from each collector
+towards the base node hold it there. The largest VCE of Q10 and Q11 in each
+case is given below.
+
+===============================  ======  ===========  ==========  =========================
+testbench, case                  tt (V)  ss_cold (V)  ff_hot (V)  source, run
+===============================  ======  ===========  ==========  =========================
+wake, run 1 (ramp, three wakes)  1.470   1.457        1.420       extracted core, whole run
+wake, 10 us ramp, PD low         1.024   1.134        0.964       extracted core, whole run
+wake, 30 us ramp, PD low         1.039   1.221        0.975       extracted core, whole run
+wake, 200 us ramp, PD low        1.116   1.262        0.853       extracted core, whole run
+startup, zero-current state      1.298   1.347        1.156       extracted core, whole run
+===============================  ======  ===========  ==========  =========================
+
+At the crossings only the startup testbench measures VCE. Its figures are
+given below.
+
+====================  ===============  ==============  ===============  ============================
+testbench             ss_cold_bcs (V)  ff_hot_wcs (V)  ff_hot_lowv (V)  source, run
+====================  ===============  ==============  ===============  ============================
+startup, largest VCE  1.424            1.156           1.156            extracted core, crossing run
+====================  ===============  ==============  ===============  ============================
+
+7. Rail capacitor
+=================
+
+8. Loop margins
+===============
+
+Each loop is measured as a return ratio by Tian's method, from the
+operating point of a settled 60 us power-up of the whole macro, with 100 pF
+on the rail and 2 pF on VBG. The gain margin is the smallest over every
+crossing of 180 degrees of lag. The phase of the pre-regulator's loop
+crosses 180 degrees of lag twice at most corners and loads, both above its
+unity-gain frequency. The core loop is measured with no rail load, and the
+pre-regulator and LDO loops with no load and with 100 uA. The limits are
+45 degrees of phase margin and 10 dB of gain margin.
+
+The phase and gain margins at the three corners are given below (extracted
+core, whole run).
+
++-----------------------+--------+-----------+-----------+------------+------------+
+| loop (broken at)      | load   | tt        | ss_cold   | ff_hot     | limit      |
++=======================+========+===========+===========+============+============+
+| core (follower output | none   | 86.7 deg, | 86.4 deg, | 76.3 deg,  | >= 45 deg, |
+| VBGF)                 |        | 27.2 dB   | 34.9 dB   | 20.4 dB    | >= 10 dB   |
++-----------------------+--------+-----------+-----------+------------+------------+
+| pre-regulator (pass   | 0      | 98.7 deg, | 91.7 deg, | 132.4 deg, | >= 45 deg, |
+| gate, GATE to PG)     |        | 41.3 dB   | 41.4 dB   | 40.8 dB    | >= 10 dB   |
+|                       +--------+-----------+-----------+------------+------------+
+|                       | 100 uA | 70.2 deg, | 65.0 deg, | 77.5 deg,  | >= 45 deg, |
+|                       |        | 36.4 dB   | 35.7 dB   | 37.2 dB    | >= 10 dB   |
++-----------------------+--------+-----------+-----------+------------+------------+
+| LDO (rail to OTA      | 0      | 57.1 deg, | 65.9 deg, | 50.3 deg,  | >= 45 deg, |
+| input, VREG to VFB)   |        | 40.1 dB   | 35.2 dB   | 46.6 dB    | >= 10 dB   |
+|                       +--------+-----------+-----------+------------+------------+
+|                       | 100 uA | 92.0 deg, | 97.4 deg, | 76.9 deg,  | >= 45 deg, |
+|                       |        | 24.4 dB   | 21.7 dB   | 29.1 dB    | >= 10 dB   |
++-----------------------+--------+-----------+-----------+------------+------------+
+
+The pre-regulator and LDO loops were also run at the crossings, with the
+figures below (extracted core, crossing run).
+
++---------------+--------+-------------+------------+-------------+------------+
+| loop          | load   | ss_cold_bcs | ff_hot_wcs | ff_hot_lowv | limit      |
++===============+========+=============+============+=============+============+
+| pre-regulator | 0      | 83.0 deg,   | 126.7 deg, | 132.7 deg,  | >= 45 deg, |
+|               |        | 40.1 dB     | 42.4 dB    | 40.9 dB     | >= 10 dB   |
+|               +--------+-------------+------------+-------------+------------+
+|               | 100 uA | 72.1 deg,   | 70.9 deg,  | 78.1 deg,   | >= 45 deg, |
+|               |        | 35.4 dB     | 37.5 dB    | 37.4 dB     | >= 10 dB   |
++---------------+--------+-------------+------------+-------------+------------+
+| LDO           | 0      | 54.6 deg,   | 59.8 deg,  | 50.4 deg,   | >= 45 deg, |
+|               |        | 38.4 dB     | 43.4 dB    | 46.7 dB     | >= 10 dB   |
+|               +--------+-------------+------------+-------------+------------+
+|               | 100 uA | 88.2 deg,   | 93.6 deg,  | 76.8 deg,   | >= 45 deg, |
+|               |        | 24.9 dB     | 24.5 dB    | 29.2 dB     | >= 10 dB   |
++---------------+--------+-------------+------------+-------------+------------+
+
+The LDO's pass device MP50 keeps 0.81 to 0.88 V of VSD above VDSAT at every
+corner and load (stab_ldo log, extracted core, whole run).
+
+9. Model
+========
+
+10. Drawn core
+==============
+
+The Brokaw core is drawn by a gdstk script (layout/huira_core.py) from the
+kit's own cells: npn13G2, sg13_hv and sg13_lv PMOS, sg13_hv NMOS, rhigh and
+the MIM capacitor. The HBT and resistor units in the core's netlist are
+typed out by scripts/core_arrays.py. Every signoff testbench of the macro
+simulates the core as the netlist that Magic extracts from this layout. The
+plot below is redrawn by ``make plot-layout``.
+
+.. image:: huira_core_layout.png
+   :alt: drawn Brokaw core of huira
+   :width: 100%
+
+The figures of the drawn core are given below. DRC, LVS, extraction and the
+core testbench come from the huira_core configuration of the whole run. The
+rule figures come from the project's own rule script, which ``make build``
+runs on every build, and are the same on the sources of this datasheet.
+
+=================================================  ===============================  =========================
+item                                               figure                           source, run
+=================================================  ===============================  =========================
+outline                                            404 x 224 um (90,653 um2)        drawn core, whole run
+DRC, the kit's KLayout deck                        0 errors                         drawn core, whole run
+LVS                                                339 devices and 7 ports match    drawn core, whole run
+extracted wiring                                   2520 fF, no wire resistance      drawn core, whole run
+LU.b, worst N+ to substrate tie                    8.25 um (limit 20 um)            drawn core, make build
+M1.e, space beside Metal1 wider than 0.3 um        1.100 um (limit 0.22 um)         drawn core, make build
+Mn.e, space beside Metal2 to 5 wider than 0.39 um  0.450 um (limit 0.24 um)         drawn core, make build
+M1.f and Mn.f, lines of 10 um and wider            none within 6 um (limit 0.6 um)  drawn core, make build
+TM2.bR, TopMetal2 wider than 5 um                  no such line                     drawn core, make build
+core_vbg, core alone, tt / ss_cold / ff_hot        1.2006 / 1.1998 / 1.2082 V       extracted core, whole run
+                                                   (1.164 to 1.236 V)
+=================================================  ===============================  =========================
+
+The kit's DRC deck ran without its density and antenna rules, which signoff
+does not run on this cell. The core testbench feeds the core alone from the
+corner's VDD through a divider (0.75 VDD behind 25 kohm) with 2 pF on VBG.
+The core alone is sensitive to its supply, because the mirror's drains are
+balanced only when N2 sits at VBG, which the pre-regulator ensures in the
+macro. With VL at 2.52 V at ff_hot the same testbench gave 1.2537 V, outside
+the row (huira design failures, section 6.3).
+
+The matched devices are placed as listed below.
+
+==================  ===============================================================
+devices             arrangement
+==================  ===============================================================
+Q10, Q11            16 x 16 units, rows in the order Q10, Q11, Q11, Q10 and the two
+                    halves of every row swapped, so both share one centroid
+HBT dummies         one ring of dummy units around the array (18 x 18 places),
+                    inside a contacted substrate tie ring
+M10, M11            one row DM1, M10a, M11a, M11b, M10b, DM2, symmetric about its
+                    centre with a dummy at each end
+R11, R10, RDT, RDB  70 rhigh units of 3.5 x 46 um in one row, the units of each
+                    string spread evenly along it, two dummies at each end
+C1                  one 36 x 36 um MIM capacitor on N1
+==================  ===============================================================
+
+The kit's npn13G2 cell has a substrate ring without contacts. The ring is
+contacted at every column boundary and strapped to the tie ring, so that
+every N+ area lies within 8.25 um of a tie.
+
+11. Verification status
+=======================
+
+11.1 In CI
+----------
+
+CI runs ``.ci/run`` in a fresh clone, which calls ``make check``. Its steps
+and their results in the whole run are listed below.
+
+===================================  =====================================  =======================
+step                                 what it does                           result in the whole run
+===================================  =====================================  =======================
+make build                           gm/ID tables, core array check, drawn  rules met
+                                     core GDS, layout rule script
+signoff run signoff/huira.toml       13 testbenches at tt, ss_cold and      SIGNOFF OPEN, 20 of 21
+                                     ff_hot, core extracted, planted fault  rows met, fault caught
+                                     vfb_pair_swapped
+signoff run signoff/huira_core.toml  DRC, LVS, extraction and the core      SIGNOFF PASS, fault
+                                     testbench at three corners, planted    caught by LVS
+                                     fault hbt_collector_bus
+pytest                               tests of the gm/ID, layout rule and    53 tests, all passed
+                                     settling scripts
+===================================  =====================================  =======================
+
+``make check`` judges every row at tt, ss_cold and ff_hot, pd_current at
+-40 and 105 C, and the pre-regulator and LDO margins at 0 and 100 uA. The
+whole run took 26 min 10 s of wall time on a shared machine. huira ended
+SIGNOFF OPEN with model_agreement unmet, because the model is not built,
+and huira_core ended SIGNOFF PASS.
+
+11.2 Outside CI
+---------------
+
+The following were run outside CI, and their figures are given above with
+their commands:
+
+* the corner crossings (``make crossings``), in sections 4, 5, 6 and 8
+* the 100-sample mismatch run of the seed 20261225, in section 4.2
+
+The following were not run:
+
+* the tempco, psrr, wake, stab_core, iq and mismatch testbenches at the
+  crossings, and the iq testbench at ss_cold and ff_hot
+* the mismatch sigma on the schematic, which the specification names
+* a wake with the core held off after a short PD pulse, and a sweep of the
+  PD pulse width (huira design review table, section 5, B1 and B3)
+* the wake and load testbenches with mismatch, and a sweep of the LDO bias
+  over temperature (huira design review table, section 5, B8 and B5)
+* a log of the sign of the pass device's current after a short PD pulse
+  (huira design review table, section 5, B9)
+* the load step with 50 pF on the rail (huira design review table,
+  section 3, P6)
+* a DC load on VBG
+* the density and antenna rules on the drawn core
+
+11.3 Pending items
+------------------
+
+A release is not cut while any item stands in the pending list
+(signoff/pending). The list holds the items below, the same as at the
+whole run, and this table is updated with it.
+
+==========================  ============================================================
+item                        status
+==========================  ============================================================
+huira:spec:model_agreement  the model and its command testbench are not built
+model                       the model of VBG over temperature, line, mismatch spread and
+                            noise, with the rows model_agreement and noise_0p1_10hz, is
+                            not built
+circuit_faults              the second planted circuit fault, the one that moves a
+                            figure of the model, is not built
+datasheet                   this datasheet, whose sections 7 and 9 are not yet written
+==========================  ============================================================
+
+11.4 Missed stretch row
+-----------------------
+
+The stretch row vbg_psrr_100k asks for at least 40 dB of VBG supply
+rejection at 100 kHz. It gave 13.4, 11.0 and 17.0 dB at tt, ss_cold and
+ff_hot (extracted core, whole run) and is missed. The weak DC loop of the
+pre-regulator, which keeps that loop unconditionally stable with the LDO
+attached, lowered the rejection from the 28 to 41 dB of the earlier,
+conditionally stable design (huira design failures, section 5.1). The row is
+printed and gates nothing.
+
+11.5 Thin margins
+-----------------
+
+The figures below meet their limits with little to spare.
+
+========================================  ========  =======  ===============  ============================
+figure                                    value     limit    margin           source, run
+========================================  ========  =======  ===============  ============================
+dc.idd_ua at ff_hot                       29.42 uA  30 uA    0.58 uA (1.9 %)  extracted core, whole run
+vbg_mismatch_sigma                        7.23 mV   8 mV     0.77 mV          extracted core, whole run
+wake_vce_max at tt                        1.470 V   1.5 V    30 mV            extracted core, whole run
+ldo_phase_margin at ff_hot, no load       50.3 deg  45 deg   5.3 deg          extracted core, whole run
+ldo_phase_margin at ff_hot_lowv, no load  50.4 deg  45 deg   5.4 deg          extracted core, crossing run
+dc.vbg_v and startup_vbg at ff_hot_wcs    1.182 V   1.164 V  18 mV            extracted core, crossing run
+startup_vce_max at ss_cold_bcs            1.424 V   1.5 V    76 mV            extracted core, crossing run
+========================================  ========  =======  ===============  ============================
+
+The supply current at ff_hot is not a row of its own, but the specification
+limits the macro to 30 uA and the dc testbench shows that ff_hot comes
+closest. Of the 30 mismatch samples of CI's seed, the lowest (1180.3 mV)
+lies below 1.182 V, the 1.5 % edge that the untrimmed yield record counts
+against, while the 100 samples of the seed 20261225 all lie inside it. The
+least VBG margin is at the crossing ff_hot_wcs, where rhigh at wcs lowers
+the core current and with it VBE.
