@@ -50,8 +50,15 @@ plot-layout: layout
 # Datasheet curves
 # ------------------------------------------------------------------------------
 
-plots: layout
+plots: layout records
 	$(PYTHON) scripts/plots.py --simulate
+
+# ------------------------------------------------------------------------------
+# Model records, outside check
+# ------------------------------------------------------------------------------
+
+records: layout
+	$(PYTHON) model/records.py --simulate --samples 1000 --seed 20261225
 
 # ------------------------------------------------------------------------------
 # Test

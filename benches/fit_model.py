@@ -374,7 +374,7 @@ def main():
     print(f"model: worst VBG error {signed * 1e3:+.3f} mV at {where:.0f} C "
           f"(model {model.vbg(where, params):.5f} V)")
     print(f"model: noise white {np.sqrt(noise['white']) * 1e9:.1f} nV/rtHz, "
-          f"1/f corner {noise['corner_hz']:.1f} Hz, an estimate from .noise")
+          f"1/f^{noise['gamma']:.2f} corner {noise['corner_hz']:.1f} Hz, an estimate from .noise")
     print(f"vbg_error_mv = {error * 1e3:.4f}")
     print(f"noise_0p1_10hz_uvrms = {band * 1e6:.4f}")
     print(f"sigma_mv = {terms['total'] * 1e3:.4f}")

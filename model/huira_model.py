@@ -338,8 +338,8 @@ def yield_fraction(values, nominal=1.2, tolerance=0.015):
 # Noise
 # ------------------------------------------------------------------------------
 
-def fit_noise(frequency, density, top=1e3):
-    """Fit S(f) = S_white + S_flicker/f (V^2/Hz) to the .noise density below `top`."""
+def fit_noise(frequency, density, top=1e4):
+    """Fit S(f) = S_white + S_flicker/f^gamma (V^2/Hz) to the .noise density below `top`."""
     frequency = np.asarray(frequency, dtype=float)
     psd = np.asarray(density, dtype=float) ** 2
     keep = (frequency > 0) & (frequency <= top) & np.isfinite(psd)
@@ -348,19 +348,26 @@ def fit_noise(frequency, density, top=1e3):
     f, s = frequency[keep], psd[keep]
 
     def residual(x):
-        return np.log((np.exp(x[0]) + np.exp(x[1]) / f) / s)
+        return np.log((np.exp(x[0]) + np.exp(x[1]) / f ** x[2]) / s)
 
-    start = [np.log(s[-1]), np.log(s[0] * f[0])]
-    result = least_squares(residual, start)
+    start = [np.log(s[-1]), np.log(s[0] * f[0]), 1.0]
+    result = least_squares(residual, start, bounds=([-np.inf, -np.inf, 0.5], [np.inf, np.inf, 2.0]))
     if not result.success:
         raise ModelError("the noise fit did not converge")
-    white, flicker = np.exp(result.x)
-    return {"white": float(white), "flicker": float(flicker),
-            "corner_hz": float(flicker / white), "fit_db": float(np.max(np.abs(result.fun)) * 10 / np.log(10))}
+    white, flicker = np.exp(result.x[:2])
+    gamma = float(result.x[2])
+    return {"white": float(white), "flicker": float(flicker), "gamma": gamma,
+            "corner_hz": float((flicker / white) ** (1.0 / gamma)),
+            "fit_db": float(np.max(np.abs(result.fun)) * 10 / np.log(10))}
 
 
 def integrated_noise(noise, low, high):
-    """RMS of S_white + S_flicker/f from low to high (V)."""
+    """RMS of S_white + S_flicker/f^gamma from low to high (V)."""
     if not 0 < low < high:
         raise ModelError("the noise band must have 0 < low < high")
-    return float(np.sqrt(noise["white"] * (high - low) + noise["flicker"] * np.log(high / low)))
+    gamma = noise.get("gamma", 1.0)
+    if abs(gamma - 1.0) < 1e-9:
+        flicker = noise["flicker"] * np.log(high / low)
+    else:
+        flicker = noise["flicker"] * (high ** (1 - gamma) - low ** (1 - gamma)) / (1 - gamma)
+    return float(np.sqrt(noise["white"] * (high - low) + flicker))

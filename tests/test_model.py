@@ -99,15 +99,19 @@ def test_noise_integral_of_white_and_flicker():
     flicker = {"white": 0.0, "flicker": 1e-12}
     assert model.integrated_noise(white, 0.1, 10) == pytest.approx(math.sqrt(1e-14 * 9.9))
     assert model.integrated_noise(flicker, 0.1, 10) == pytest.approx(math.sqrt(1e-12 * math.log(100)))
+    # 1/f^2 from 1 to 10 Hz integrates to S (1 - 1/10)
+    steep = {"white": 0.0, "flicker": 1e-12, "gamma": 2.0}
+    assert model.integrated_noise(steep, 1, 10) == pytest.approx(math.sqrt(1e-12 * 0.9))
 
 
 def test_noise_fit_recovers_white_and_flicker():
     frequency = np.logspace(-1, 3, 81)
-    density = np.sqrt(1e-13 + 4e-11 / frequency)
+    density = np.sqrt(1e-13 + 4e-11 / frequency ** 1.2)
     fit = model.fit_noise(frequency, density)
     assert fit["white"] == pytest.approx(1e-13, rel=1e-4)
     assert fit["flicker"] == pytest.approx(4e-11, rel=1e-4)
-    assert fit["corner_hz"] == pytest.approx(400.0, rel=1e-3)
+    assert fit["gamma"] == pytest.approx(1.2, abs=1e-5)
+    assert fit["corner_hz"] == pytest.approx(400.0 ** (1 / 1.2), rel=1e-3)
 
 
 def test_yield_counts_the_edges_of_1p5_percent():
