@@ -36,6 +36,7 @@ N1_STEP = 0.015
 COPIES = 300
 PMOS = "sg13_hv_pmos w=16u l=10u as=9.6p ad=9.6p ps=33.2u pd=33.2u"
 NOISE_BAND = (0.1, 10.0)
+LINE = (3.0, 3.6)
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|"
                    r"interrupted due to error|Timestep too small|no such command")
 
@@ -238,6 +239,35 @@ def first_currents(params):
     return model.core(SWEEP_TEMPS, design)["i11"]
 
 
+def prereg(folder, header, netlist, i11, offset):
+    """N2 - VBG that the pre-regulator leaves over the supply range.
+
+    The pre-regulator cell runs with VBG from a source, its IB_PRE sink at the
+    bias block's nominal 0.25 uA, and the core's mirror and follower copies as
+    its load on VL, carrying the core current of the corner.
+    """
+    body = f""".include {netlist}
+Vdd vdd 0 3.3
+Vbg vbg 0 {N2_TARGET}
+Xpre vdd vl n2 vbg gate gate pfb ib 0 0 huira_prereg
+Iib ib 0 0.25u
+{mirror_cell(0, N2_TARGET + offset, i11).replace("n2_0", "n2")}
+XM16 f16 n2 vl vl sg13_hv_pmos w=4u l=2.5u as=2.4p ad=2.4p ps=9.2u pd=9.2u
+XM17 f17 n2 vl vl sg13_hv_pmos w=2u l=5u   as=1.2p ad=1.2p ps=5.2u pd=5.2u
+Vf16 f16 0 {N2_TARGET}
+Vf17 f17 0 0.6
+.nodeset v(vl)=2.15 v(n2)={N2_TARGET}
+.control
+set wr_singlescale
+dc vdd {LINE[0]} {LINE[1]} 0.05
+let gap = v(n2) - v(vbg)
+wrdata prereg.dat gap
+.endc"""
+    ngspice(folder, "prereg", body, header)
+    vdd, (gap,) = columns(folder / "prereg.dat", 1, 13)
+    return vdd, gap
+
+
 def mismatch_header(header):
     """The corner's model sections with their mismatch twins, for the unit sigmas."""
     text = Path(header).read_text()
@@ -337,6 +367,10 @@ def main():
         params["follower"] = follower(blocks, header, first_currents(params))
         vl = float(np.interp(corner_temp, SWEEP_TEMPS, [vl_at[t] for t in SWEEP_TEMPS]))
         sigmas = unit_sigmas(blocks, header, vl)
+        here = model.core(corner_temp, params)
+        vdd, gap = prereg(blocks, header, os.environ["SIGNOFF_NETLIST"], float(here["i11"]),
+                          float(model.follower_offset(corner_temp, params["follower"])))
+        supply = model.line(corner_temp, params, gap)
 
         temp, measured, frequency, density = macro(whole)
         error, where, signed = model.worst_error(temp, measured, params)
@@ -354,6 +388,8 @@ def main():
     record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp_c": corner_temp,
               "params": params, "sigmas": sigmas, "terms_v": terms, "noise": noise,
               "current_exponent": model.current_exponent(params),
+              "line_vdd_v": vdd.tolist(), "line_n2_offset_v": gap.tolist(),
+              "line_vbg_v": supply.tolist(), "line_delta_v": float(supply.max() - supply.min()),
               "vbg_error_v": error, "worst_temp_c": where, "worst_signed_v": signed}
     (folder / "model.json").write_text(json.dumps(record, indent=1))
 
@@ -371,6 +407,8 @@ def main():
           f"mirror ratio {sigmas['mirror'] * 100:.3f} %")
     print(f"model: sigma terms npn13G2 area {terms['npn13G2 area'] * 1e3:.2f} mV, "
           f"rhigh units {terms['rhigh units'] * 1e3:.2f} mV, mirror units {terms['mirror units'] * 1e3:.2f} mV")
+    print(f"model: line {LINE[0]} to {LINE[1]} V, N2 - VBG {gap.min() * 1e6:.2f} to {gap.max() * 1e6:.2f} uV, "
+          f"VBG moves {(supply.max() - supply.min()) * 1e6:.3f} uV")
     print(f"model: worst VBG error {signed * 1e3:+.3f} mV at {where:.0f} C "
           f"(model {model.vbg(where, params):.5f} V)")
     print(f"model: noise white {np.sqrt(noise['white']) * 1e9:.1f} nV/rtHz, "

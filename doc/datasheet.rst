@@ -426,6 +426,33 @@ startup, largest VCE  1.424            1.156           1.156            extracte
 7. Rail capacitor
 =================
 
+The LDO is compensated for 100 pF on VREG, the condition of every limit. Its
+loop stays within 45 degrees of phase margin and 10 dB of gain margin, and
+the 10 to 100 uA step within 150 mV of undershoot, at every corner and both
+loads from 68 pF to 100 pF. The runs that bound this range are listed below,
+from the rail capacitor record (``make cap-range``, extracted core,
+``signoff sim`` with the rail capacitor as the deck parameter creg, sources
+of commit 63a4bd1). The record gives every point that was run.
+
+======  ========  ======================  ======================  ==========  ===============================
+C rail  corner    LDO, no load            LDO, 100 uA             undershoot  result
+======  ========  ======================  ======================  ==========  ===============================
+150 pF  ff_hot    41.7 deg, 50.1 dB       not run                 not run     phase margin missed, upper bound
+100 pF  all       see section 8           see section 8           see 4.2     met (whole run)
+68 pF   tt        66.6 deg, 36.9 dB       102.3 deg, 21.1 dB      84.7 mV     met
+68 pF   ss_cold   76.3 deg, 31.9 dB       99.2 deg, 18.5 dB       82.4 mV     met
+68 pF   ff_hot    59.0 deg, 43.3 dB       86.0 deg, 25.8 dB       89.3 mV     met
+47 pF   tt        stopped, no result      111.4 deg, 18.1 dB      81.8 mV     left out of the range
+======  ========  ======================  ======================  ==========  ===============================
+
+At 47 pF every other point met its limits (ss_cold 86.2 deg and 15.5 dB
+at 100 uA, ff_hot 67.4 deg), but the tt point with no load was stopped after
+12 minutes without an operating point, so 47 pF is not claimed. No value
+between 100 pF and 150 pF was run. A smaller capacitor lowers the gain margin
+at 100 uA (18.5 dB at 68 pF and 15.5 dB at 47 pF, ss_cold) and slightly
+lowers the undershoot. A larger one lowers the phase margin with no load,
+which is least at ff_hot.
+
 8. Loop margins
 ===============
 
@@ -484,6 +511,137 @@ corner and load (stab_ldo log, extracted core, whole run).
 
 9. Model
 ========
+
+9.1 Equations
+-------------
+
+The model (model/huira_model.py) states VBG as the Brokaw core's equations.
+The unit counts (128 npn13G2 a side, R11 2, R10 5, RDT 9 and RDB 54 rhigh
+units) and the 4:1 mirror are the design's own and are typed into it. Its
+other parameters are fitted at each corner from block simulations, never
+from the VBG curve that it is compared with.
+
+::
+
+   VBE   = n(T) VT ln(IC / (IS(T) A (1 + VCE/VAF)))
+   IS(T) = IS_r exp((VG0 (1 - T/T_r) - eta VT ln(T/T_r)) / (n(T) VT))
+   n(T)  = n_r (1 + tn (T - T_r)),   T_r = 27 C
+   dVBE  = VBE10 - VBE11 = n VT ln(IC10/IC11 A11/A10 (1 + VCE11/VAF)/(1 + VCE10/VAF))
+   IE11  = dVBE / R11,   IC10 = m (IC11 + IL) - IL
+   VB    = VBE10 + (IE10 + IE11) R10
+   VBG   = VB (RDT + RDB)/RDB + (IB10 + IB11) RDT
+
+m is the mirror ratio as measured (over temperature, core current and
+N1 - N2), IL the leakage of each 128-unit collector to the substrate, which
+the mirror supplies on both sides, and IB the base currents, whose error the
+divider passes to VBG through RDT. N2 is taken at VBG, where the
+pre-regulator holds it, and N1 at VBG plus the follower's offset, so the
+Early term that remains is the one of the two collectors' VCE difference.
+
+9.2 Parameters
+--------------
+
+The model testbench (benches/fit_model.py, the command testbench ``model``)
+runs five block simulations at each corner: the HBT unit over VBE and
+temperature at VCE 0.75 V and 1.0 V with its substrate current at 1.2 V of
+collector, the rhigh unit over temperature, the mirror of the core's own
+devices over VL, temperature, three core currents and two N1 levels, the
+follower with its bias and the divider at the core current of each
+temperature, and 300 mismatch copies of each unit at the corner's
+temperature. The parameters fitted in the runs of ``make records`` (extracted
+core for the macro, the same sources as the whole run) are listed below.
+
+=================================  ==========  ==========  ==========
+parameter                          tt          ss_cold     ff_hot
+=================================  ==========  ==========  ==========
+n_r, ideality at 27 C              1.02357     1.02360     1.02357
+tn (1/K)                           1.674e-4    1.668e-4    1.671e-4
+VG0 (V)                            0.9475      0.9477      0.9476
+eta                                6.741       6.733       6.738
+IS_r of a unit (A)                 1.216e-17   9.002e-18   1.531e-17
+beta at 15 nA and 27 C             546         315         979
+VAF (V)                            198         199         197
+fit of VBE, largest residual (mV)  0.217       0.219       0.219
+rhigh unit at 27 C (ohm)           18338       22911       13765
+rhigh tc1 (1/K), tc2 (1/K2)        -2.30e-3,   -2.30e-3,   -2.30e-3,
+                                   2.1e-6      2.1e-6      2.1e-6
+mirror ratio m at 1 uA, 27 C       3.96799     3.96818     3.96785
+follower offset N1 - VBG at 27 C   3.18 mV     -2.69 mV    4.22 mV
+current exponent of IC10 at 27 C   1.736       1.733       1.738
+IC10, IC11 at the corner (uA)      3.94, 0.99  2.08, 0.53  8.04, 2.03
+=================================  ==========  ==========  ==========
+
+VG0 and eta are fitted together with the ideality's temperature
+coefficient, so they are not the kit's band-gap and IS exponent; the three
+together give VBE within 0.22 mV over 3 to 80 nA a unit and -40 to 105 C.
+The measured mirror ratio is 0.8 % below 4 (M11 is two units in series,
+which is not exactly one unit of twice the length). By the model's own
+sensitivity that alone moves VBG by about -6 mV against an ideal 4:1.
+
+9.3 Agreement
+-------------
+
+The model is compared with the transistor VBG of the whole macro (Brokaw
+core extracted, other blocks schematic), swept from -40 to 105 C in steps of
+1 C from a settled power-up. The row model_agreement allows 2 mV. The
+largest difference lies at 105 C at every corner, where the transistor VBG
+rises faster than the model.
+
+==================================  =========  =========  =========  ========
+figure                              tt         ss_cold    ff_hot     limit
+==================================  =========  =========  =========  ========
+model.vbg_error_mv, make records    0.523      0.479      0.959      2 mV
+==================================  =========  =========  =========  ========
+
+9.4 Mismatch and yield
+----------------------
+
+The model's sigma comes from unit sigmas that the testbench measures on 300
+copies at the corner with the kit's mismatch sections: 9.8 % on one npn13G2
+unit's current at a fixed VBE (the kit draws each instance's area), 0.41 %
+on one rhigh unit and 0.19 to 0.25 % on the mirror ratio. The model's own
+sensitivities turn them into the terms below.
+
+======================  =======  =======  =======
+sigma of VBG (mV)       tt       ss_cold  ff_hot
+======================  =======  =======  =======
+npn13G2 area            5.19     3.84     6.62
+rhigh units             1.90     1.47     2.42
+mirror units            1.90     1.65     2.12
+total                   5.85     4.43     7.36
+======================  =======  =======  =======
+
+At tt the model's 5.85 mV lies between the transistor runs: 7.23 mV over the
+30 samples of CI's seed and 5.52 mV over 100 samples of the seed 20261225
+(section 4.2). The untrimmed yield record (``make records``, 1000 model
+samples a corner, seed 20261225) against VBG within 1.5 % of 1.2 V gives
+99.8 % at tt, 100.0 % at ss_cold and 97.9 % at ff_hot, with sample sigmas of
+5.95, 4.51 and 7.49 mV.
+
+.. image:: records/yield.png
+
+9.5 Noise
+---------
+
+The noise density of VBG is an estimate from .noise of the whole macro,
+a small-signal analysis about its operating point at the corner's
+temperature. The model fits a white term and a 1/f^gamma term below 10 kHz. The
+integrated noise from 0.1 to 10 Hz misses the stretch row noise_0p1_10hz
+(at most 10 uVrms) at every corner. The figures below come from the runs
+of ``make records``.
+
+==========================================  =======  =======  =======
+figure                                      tt       ss_cold  ff_hot
+==========================================  =======  =======  =======
+white density (nV/rtHz)                     560      607      483
+gamma of the 1/f term                       1.15     1.15     1.15
+corner frequency (Hz)                       268      196      413
+0.1 to 10 Hz, model (uVrms)                 30.2     27.4     33.0
+10 Hz to 1 kHz, model (uVrms)               27.7     27.2     28.0
+0.1 Hz to 100 kHz, .noise density (uVrms)   178.5    188.8    154.0
+==========================================  =======  =======  =======
+
+.. image:: records/noise.png
 
 10. Drawn core
 ==============

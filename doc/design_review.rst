@@ -267,3 +267,31 @@ another run is named.
      - LDO stability and the load step stay within their limits with the lower OTA gm
      - None
      - stab_ldo and load at all corners: see ldo_phase_margin, ldo_gain_margin and load_undershoot
+
+6. Findings of the architecture review covered by the model
+===========================================================
+
+Two findings of the architecture review (section 1) name the model among the
+runs that must show them closed. They are listed again below with the model's
+runs. The model testbench runs in CI at every corner; the yield record is
+made by ``make records`` (1000 model samples a corner, seed 20261225). The
+figures are from the runs of ``make records`` on the sources of the whole run
+named in the README, with the core extracted, and the README's results table
+gives those of the whole run itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - #
+     - failing case
+     - what the model shows
+     - run and figure
+   * - R1
+     - VBG at the bases with a PTAT gain of 17.2 drifts by about 510 ppm/C
+     - The model, with the core at its zero-TC point (5 R10/R11 = 12.5, divider 9/54) and its parameters fitted from block runs, follows the transistor VBG over -40 to 105 C
+     - model at tt, ss_cold, ff_hot: vbg_error_mv 0.52, 0.48, 0.96 mV (limit 2 mV), largest at 105 C (design failures 7.3)
+   * - R2
+     - Minimum-width resistor units give 16.7 mV of mismatch sigma
+     - The model's sigma, split by source with unit sigmas measured at the corner, is led by the npn13G2 area draw; the rhigh units and the mirror each give about 1.5 to 2.4 mV
+     - model at tt: 5.19 (npn13G2), 1.90 (rhigh), 1.90 (mirror), 5.85 mV in all; yield record at tt, ss_cold, ff_hot: 99.8, 100.0, 97.9 % within 1.5 % of 1.2 V, sigma 5.95, 4.51, 7.49 mV

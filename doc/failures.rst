@@ -672,7 +672,8 @@ solver and with a maximum step of 7 ns. With a charge tolerance of 1e-16 C
 
 The failure below is open. It concerns a stretch row, which gates nothing,
 so it is not listed in signoff/pending; its figures are those of the whole
-run named in the README, with the core extracted.
+run named in the README, with the core extracted. The other stretch row,
+noise_0p1_10hz, is missed too (7.4).
 
 5.1 VBG supply rejection
 ------------------------
@@ -718,3 +719,56 @@ divider (0.75 VDD behind 25 kohm). The core's own current then holds VL at
 The core alone is sensitive to VL because the mirror's drains are balanced
 only when the pre-regulator holds N2 at VBG: with VL 2.52 V at ff_hot (a
 13.3k/40k divider) the same testbench gave 1.2537 V.
+
+7. Model
+========
+
+Figures in this section come from the model testbench (``signoff sim
+signoff/huira.toml model``) with the core extracted, at the corner named.
+
+7.1 Noise analysis in the whole-macro run
+-----------------------------------------
+
+The first model testbench ran its noise analysis after the temperature
+sweeps, with a save list of VBG only. The noise analysis's operating point
+did not converge after the sweeps, with a save list it stored no data, and
+with KLU, which benches/settled.py tries first, ngspice has no noise
+analysis at all. Each failed solver setting still ran the sweeps, so one
+corner took 7 minutes. The noise analysis now runs first, after an explicit
+operating point, with no save list, and settled.py leaves out the KLU
+settings for a deck that contains a noise analysis. A corner takes 1 to
+2.5 minutes.
+
+7.2 Follower offset at a fixed bias
+-----------------------------------
+
+The follower block first ran at a fixed core current of 1 uA. At ff_hot the
+divider (63 rhigh units at their bcs value) then took most of M16's current,
+and the block gave N1 - VBG of 38 mV at 27 C and 104 mV at 105 C, where the
+whole macro shows 0 to 11 mV. The wrong offset moved the model's VCE10 and
+mirror drain voltages. The block now runs each temperature at the core
+current I11 that the model gives there, from the HBT and rhigh fits. The
+offset became 8.7, 4.2 and -1.6 mV at -40, 27 and 105 C, and the largest
+model error at ff_hot fell from 1.57 to 0.96 mV.
+
+7.3 Residual error above 80 C
+-----------------------------
+
+At every corner the transistor VBG rises faster than the model above about
+80 C, and the largest error (0.48 to 0.96 mV) lies at 105 C. A comparison of
+the macro's inner nodes with the model at ff_hot showed VE about 1.6 mV
+above the model at 105 C while dVBE agreed within 0.07 mV, so the ratio of
+the two collector currents, not the HBT unit, is off. The leakage of each
+collector array to the substrate, measured on the unit and now part of the
+model, explains a part of it. The rest was not found. Leakage of the
+mirror drains and of the collector clamps' wells, which the model leaves
+out, would act in the same direction, but this was not simulated.
+
+7.4 Noise from 0.1 to 10 Hz
+---------------------------
+
+The stretch row noise_0p1_10hz (at most 10 uVrms from 0.1 to 10 Hz, model)
+is missed at every corner: 27 to 33 uVrms, with a white floor of 480 to
+610 nV/rtHz and a 1/f^1.15 term below 200 to 400 Hz. The devices that
+dominate were not identified. The row is a stretch row and gates nothing,
+so it is not in signoff/pending.

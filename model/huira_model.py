@@ -195,8 +195,11 @@ def fit_follower(temp_c, offset):
 # Brokaw core
 # ------------------------------------------------------------------------------
 
-def core(temp_c, params, draw=None, iterations=6):
+def core(temp_c, params, draw=None, iterations=6, n2_offset=0.0):
     """VBG and the core's inner quantities at each temperature.
+
+    n2_offset is N2 - VBG, which the pre-regulator leaves; it moves VCE11 and
+    the mirror's N1 - N2.
 
     draw may hold one mismatch sample, or arrays of them, as relative
     deviations: area10 and area11 (mean unit area of each side), r11, r10, rdt,
@@ -224,7 +227,7 @@ def core(temp_c, params, draw=None, iterations=6):
     i11 = np.full_like(temp_c, 1e-6)
     i10 = MIRROR * i11
     for _ in range(iterations):
-        m = mirror_ratio(temp_c, i11, offset, mirror) * (1.0 + shift["mirror"])
+        m = mirror_ratio(temp_c, i11, offset - n2_offset, mirror) * (1.0 + shift["mirror"])
         early = (1.0 + vce11 / hbt["vaf"]) / (1.0 + vce10 / hbt["vaf"])
         dvbe = n * vt * np.log(i10 / i11 * area11 / area10 * early)
 
@@ -242,13 +245,19 @@ def core(temp_c, params, draw=None, iterations=6):
         vbg = vb * (rdt + rdb) / rdb + base * rdt
 
         vce10 = vbg + offset - ve
-        vce11 = vbg - (ve + dvbe)
+        vce11 = vbg + n2_offset - (ve + dvbe)
     return {"vbg": vbg, "vb": vb, "ve": ve, "dvbe": dvbe, "i10": i10, "i11": i11,
             "m": m, "vbe10": vbe10, "base": base}
 
 
 def vbg(temp_c, params, draw=None):
     return core(temp_c, params, draw)["vbg"]
+
+
+def line(temp_c, params, n2_offset):
+    """VBG over supply, through the pre-regulator's N2 - VBG at each supply."""
+    n2_offset = np.asarray(n2_offset, dtype=float)
+    return core(np.full_like(n2_offset, float(temp_c)), params, n2_offset=n2_offset)["vbg"]
 
 
 def current_exponent(params):

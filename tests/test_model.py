@@ -228,3 +228,17 @@ def test_collector_leakage_raises_the_ratio():
     leak = 128 * 1e-11
     assert result["i10"][0] / result["i11"][0] == pytest.approx(4 + 3 * leak / result["i11"][0], rel=1e-6)
     assert result["dvbe"][0] > model.thermal_voltage(27.0) * math.log(4)
+
+
+def test_line_moves_vbg_only_through_the_early_effect():
+    params = ideal_params()
+    flat = model.line(27.0, params, [0.0, 1e-3])
+    assert flat[1] == pytest.approx(flat[0], abs=1e-12)
+    # a higher N2 raises VCE11, so dVBE grows by VT dN2/(VAF + VCE11) and VB
+    # by (12.5 + 1/ln 4) times that, through VE and through VBE10 at a larger
+    # current; VCE11 is about 0.71 V
+    params["hbt"]["vaf"] = 100.0
+    moved = model.line(27.0, params, [0.0, 1e-3])
+    rise = moved[1] - moved[0]
+    vt = model.thermal_voltage(27.0)
+    assert rise == pytest.approx(63 / 54 * (12.5 + 1 / math.log(4)) * vt * 1e-3 / 100.71, rel=0.005)
