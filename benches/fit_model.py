@@ -259,6 +259,11 @@ Vf17 f17 0 0.6
 .nodeset v(vl)=2.15 v(n2)={N2_TARGET}
 .control
 set wr_singlescale
+* The first point of a sweep that starts from the nodesets can settle with
+* the VFB pair off balance (17.6 mV at ss_cold and 3.0 V), so the sweep runs
+* twice and only the second, which starts from the first one's last point,
+* is kept.
+dc vdd {LINE[0]} {LINE[1]} 0.05
 dc vdd {LINE[0]} {LINE[1]} 0.05
 let gap = v(n2) - v(vbg)
 wrdata prereg.dat gap

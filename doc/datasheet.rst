@@ -174,8 +174,7 @@ figure is from the extracted core. For each row, minimum and maximum are
 taken over the three corners of the whole run and, on a second line, over
 the crossings of the crossing run where the row was run there. The corner
 that gives each extreme is named in parentheses. Figures that come from the
-model (model_agreement and noise_0p1_10hz) are not yet available and belong
-to section 9.
+model (model_agreement and noise_0p1_10hz) are in section 9.
 
 +--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
 | parameter (row), unit          | run      | min             | typ     | max             | limit    | status |
@@ -279,6 +278,16 @@ The following notes apply to the table.
   (section 11.4).
 * The power-down current is given at both ends of the temperature range.
   Its typical value is the larger of the two at tt.
+
+The curves below are drawn by ``make plots`` (scripts/plots.py) from its
+own runs of the tempco, load and psrr testbenches (extracted core,
+``signoff sim`` at each corner), which repeat those of the whole run.
+
+.. image:: plots/vbg_temperature.png
+
+.. image:: plots/load_step.png
+
+.. image:: plots/psrr.png
 
 5. Supply current
 =================
@@ -396,6 +405,11 @@ A wake from the zero-current state with the supply already up is shown by
 the startup testbench, in which VBG first reaches 1.164 V after 2.21 us at
 tt, 4.37 us at ss_cold and 1.59 us at ff_hot (extracted core, whole run).
 
+The wake-up of the wake testbench at tt is drawn below (``make plots``, run
+1 of the testbench, extracted core).
+
+.. image:: plots/wake.png
+
 6.3 Collector-emitter voltage
 -----------------------------
 
@@ -509,6 +523,11 @@ figures below (extracted core, crossing run).
 The LDO's pass device MP50 keeps 0.81 to 0.88 V of VSD above VDSAT at every
 corner and load (stab_ldo log, extracted core, whole run).
 
+The loop gains at tt are drawn below (``make plots``, stab_core,
+stab_prereg and stab_ldo at tt, extracted core).
+
+.. image:: plots/loop_gain.png
+
 9. Model
 ========
 
@@ -542,13 +561,14 @@ Early term that remains is the one of the two collectors' VCE difference.
 --------------
 
 The model testbench (benches/fit_model.py, the command testbench ``model``)
-runs five block simulations at each corner: the HBT unit over VBE and
+runs six block simulations at each corner: the HBT unit over VBE and
 temperature at VCE 0.75 V and 1.0 V with its substrate current at 1.2 V of
 collector, the rhigh unit over temperature, the mirror of the core's own
 devices over VL, temperature, three core currents and two N1 levels, the
 follower with its bias and the divider at the core current of each
-temperature, and 300 mismatch copies of each unit at the corner's
-temperature. The parameters fitted in the runs of ``make records`` (extracted
+temperature, the pre-regulator cell with VBG from a source and the core's
+mirror as its load over 3.0 to 3.6 V, and 300 mismatch copies of each unit
+at the corner's temperature. The parameters fitted in the runs of ``make records`` (extracted
 core for the macro, the same sources as the whole run) are listed below.
 
 =================================  ==========  ==========  ==========
@@ -590,10 +610,20 @@ rises faster than the model.
 ==================================  =========  =========  =========  ========
 figure                              tt         ss_cold    ff_hot     limit
 ==================================  =========  =========  =========  ========
+model.vbg_error_mv, whole run       0.523      0.479      0.959      2 mV
 model.vbg_error_mv, make records    0.523      0.479      0.959      2 mV
 ==================================  =========  =========  =========  ========
 
-9.4 Mismatch and yield
+9.4 Line
+--------
+
+The model's only path from VDD to VBG is the offset N2 - VBG that the
+pre-regulator leaves, which moves VCE11 and the mirror's drains. In the
+pre-regulator block that offset moves by 4 to 8 uV over 3.0 to 3.6 V at
+every corner, and the model's VBG by less than 0.1 uV (whole run). The transistors give line.vbg_delta_mv of 0, 0
+and 0.005 mV at tt, ss_cold and ff_hot (section 4.2).
+
+9.5 Mismatch and yield
 ----------------------
 
 The model's sigma comes from unit sigmas that the testbench measures on 300
@@ -620,7 +650,7 @@ samples a corner, seed 20261225) against VBG within 1.5 % of 1.2 V gives
 
 .. image:: records/yield.png
 
-9.5 Noise
+9.6 Noise
 ---------
 
 The noise density of VBG is an estimate from .noise of the whole macro,
@@ -720,21 +750,26 @@ step                                 what it does                           resu
 ===================================  =====================================  =======================
 make build                           gm/ID tables, core array check, drawn  rules met
                                      core GDS, layout rule script
-signoff run signoff/huira.toml       13 testbenches at tt, ss_cold and      SIGNOFF OPEN, 20 of 21
-                                     ff_hot, core extracted, planted fault  rows met, fault caught
-                                     vfb_pair_swapped
+signoff run signoff/huira.toml       14 testbenches at tt, ss_cold and      SIGNOFF PASS, 21 of 21
+                                     ff_hot, the model among them, core     rows met, both faults
+                                     extracted, planted faults              caught
+                                     vfb_pair_swapped and
+                                     r10_unit_missing
 signoff run signoff/huira_core.toml  DRC, LVS, extraction and the core      SIGNOFF PASS, fault
                                      testbench at three corners, planted    caught by LVS
                                      fault hbt_collector_bus
-pytest                               tests of the gm/ID, layout rule and    53 tests, all passed
-                                     settling scripts
+pytest                               tests of the gm/ID, layout rule,       80 tests, all passed
+                                     settling, rail capacitor and model
+                                     scripts
 ===================================  =====================================  =======================
 
 ``make check`` judges every row at tt, ss_cold and ff_hot, pd_current at
 -40 and 105 C, and the pre-regulator and LDO margins at 0 and 100 uA. The
-whole run took 26 min 10 s of wall time on a shared machine. huira ended
-SIGNOFF OPEN with model_agreement unmet, because the model is not built,
-and huira_core ended SIGNOFF PASS.
+planted fault r10_unit_missing types R10 with four units instead of five in
+the core's unit table, which the netlist and the layout both read, so LVS
+cannot see it; the model, which keeps five, then differs from the
+transistors by 134 mV. Both configurations ended SIGNOFF PASS, and the
+stretch rows vbg_psrr_100k and noise_0p1_10hz are printed as missed.
 
 11.2 Outside CI
 ---------------
@@ -744,6 +779,9 @@ their commands:
 
 * the corner crossings (``make crossings``), in sections 4, 5, 6 and 8
 * the 100-sample mismatch run of the seed 20261225, in section 4.2
+* the rail capacitor record (``make cap-range``), in section 7
+* the model's yield and noise records (``make records``), in section 9
+* the curves of this datasheet (``make plots``)
 
 The following were not run:
 
@@ -765,31 +803,25 @@ The following were not run:
 ------------------
 
 A release is not cut while any item stands in the pending list
-(signoff/pending). The list holds the items below, the same as at the
-whole run, and this table is updated with it.
+(signoff/pending). In the whole run the list is empty: every binding row is
+met at every corner, all three planted faults are caught, and the model and
+this datasheet are built.
 
-==========================  ============================================================
-item                        status
-==========================  ============================================================
-huira:spec:model_agreement  the model and its command testbench are not built
-model                       the model of VBG over temperature, line, mismatch spread and
-                            noise, with the rows model_agreement and noise_0p1_10hz, is
-                            not built
-circuit_faults              the second planted circuit fault, the one that moves a
-                            figure of the model, is not built
-datasheet                   this datasheet, whose sections 7 and 9 are not yet written
-==========================  ============================================================
-
-11.4 Missed stretch row
------------------------
+11.4 Missed stretch rows
+------------------------
 
 The stretch row vbg_psrr_100k asks for at least 40 dB of VBG supply
 rejection at 100 kHz. It gave 13.4, 11.0 and 17.0 dB at tt, ss_cold and
 ff_hot (extracted core, whole run) and is missed. The weak DC loop of the
 pre-regulator, which keeps that loop unconditionally stable with the LDO
 attached, lowered the rejection from the 28 to 41 dB of the earlier,
-conditionally stable design (huira design failures, section 5.1). The row is
-printed and gates nothing.
+conditionally stable design (huira design failures, section 5.1).
+
+The stretch row noise_0p1_10hz asks for at most 10 uVrms of VBG noise from
+0.1 to 10 Hz, from the model. It gave 30.2, 27.4 and 33.0 uVrms (model fitted
+to .noise of the macro with the extracted core, whole run) and is missed
+(huira design failures, section 7.4). Both rows are printed and gate
+nothing.
 
 11.5 Thin margins
 -----------------

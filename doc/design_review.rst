@@ -107,7 +107,7 @@ the same run.
      - wake, all corners: BOOST low at the end of all four wake-ups, figures printed
 
 3. Findings of a review run of the whole macro
-=============================================
+==============================================
 
 A review run of the whole macro on the schematic, before the pre-regulator
 and start-up of the design failures 2.5 and 2.6 were built, found the cases

@@ -772,3 +772,15 @@ is missed at every corner: 27 to 33 uVrms, with a white floor of 480 to
 610 nV/rtHz and a 1/f^1.15 term below 200 to 400 Hz. The devices that
 dominate were not identified. The row is a stretch row and gates nothing,
 so it is not in signoff/pending.
+
+7.5 First point of the pre-regulator's line sweep
+-------------------------------------------------
+
+In the pre-regulator block of the model testbench, the first point of the
+supply sweep settled with the VFB pair off balance: N2 - VBG was 17.6 mV at
+ss_cold and 3.0 V, against 2.6 to 10 uV at every other point, and the model's
+line figure became 55 uV (whole run of commit e5023f7). The same happened to
+the first point of a downward sweep (-82 mV at 3.6 V), and neither the
+nodesets nor tighter tolerances changed it. The sweep now runs twice and only
+the second is kept, which starts from the first one's last point and gives
+2.6 uV at 3.0 V.

@@ -63,9 +63,12 @@ simulated with the core extracted by Magic; the other four blocks are
 schematics with estimated wire loads. signoff's values.csv labels every
 figure "schematic" even where the core is extracted, so the source column
 below follows the run's own note instead. Where a row runs at several loads or
-temperatures, the worst one is given with its condition. Rows that are missed
-are listed with their reasons in signoff/pending, and the design review table
-in doc/design_review.rst gives the figures behind each review finding.
+temperatures, the worst one is given with its condition. Every binding row is
+met, so signoff/pending is empty; the two stretch rows, which gate nothing,
+are missed. The design review table in doc/design_review.rst gives the
+figures behind each review finding, and the datasheet (doc/datasheet.rst)
+gives every figure with its conditions, the model's parameters at each
+corner, the rail capacitor's stable range and the drawn core.
 
 | row | figure | tt | ss_cold | ff_hot | limit | met | source, run |
 |---|---|---|---|---|---|---|---|
@@ -90,8 +93,9 @@ in doc/design_review.rst gives the figures behind each review finding.
 | prereg_gain_margin | stab_prereg.gain_margin_db | 36.4 (iload=100u) | 35.7 (iload=100u) | 37.2 (iload=100u) | ≥ 10 dB | met | extracted core, whole run |
 | ldo_phase_margin | stab_ldo.phase_margin_deg | 57.1 (iload=0) | 65.9 (iload=0) | 50.3 (iload=0) | ≥ 45 deg | met | extracted core, whole run |
 | ldo_gain_margin | stab_ldo.gain_margin_db | 24.4 (iload=100u) | 21.7 (iload=100u) | 29.1 (iload=100u) | ≥ 10 dB | met | extracted core, whole run |
-| model_agreement | model.vbg_error_mv | – | – | – | ≤ 2 mV | not built | – |
-| noise_0p1_10hz | model.noise_0p1_10hz_uvrms | – | – | – | ≤ 10 uVrms | not built (stretch) | – |
+| model_agreement | model.vbg_error_mv | 0.523 | 0.479 | 0.959 | ≤ 2 mV | met | model against the extracted core, whole run |
+| noise_0p1_10hz | model.noise_0p1_10hz_uvrms | 30.2 | 27.4 | 33.0 | ≤ 10 uVrms | **missed** (stretch) | model, an estimate from .noise of the macro with the extracted core, whole run |
+| model.sigma_mv (the model's own sigma, no row) | model.sigma_mv | 5.85 | 4.43 | 7.36 | – | – | model, whole run |
 | dc.idd_ua (supply current, no row) | dc.idd_ua | 18.06 | 12.58 | 29.42 | specification: at most 30 uA | met | extracted core, whole run |
 
 A longer mismatch run of another seed, `signoff sim signoff/huira.toml
@@ -100,6 +104,15 @@ sources of commit 71a9400), gave 100 of 100 samples with a sigma of 5.52 mV
 and a mean of 1199.06 mV, from 1185.9 to 1210.3 mV. Of the CI seed's 30
 samples above, the lowest (1180.3 mV) lies below the 1.182 V edge of 1.5 %
 that the untrimmed yield counts against.
+
+The model's records (`make records`, doc/records.rst, model fitted from the
+block runs of the model testbench, outside CI) give an untrimmed yield of
+99.8, 100.0 and 97.9 % at tt, ss_cold and ff_hot against VBG within 1.5 % of
+1.2 V, over 1000 model samples a corner of the seed 20261225. They give
+27.4 to 33.0 uVrms of VBG noise from 0.1 to 10 Hz and 154 to 189 uVrms from
+0.1 Hz to 100 kHz, estimates from .noise. The model's sigma at tt, 5.85 mV,
+lies between the 7.23 mV of CI's 30 transistor samples and the 5.52 mV of the
+100 samples of the seed 20261225.
 
 The drawn core is listed below, from `signoff run signoff/huira_core.toml`
 (whole run) and the project's rule script scripts/layout_rules.py, which
@@ -138,6 +151,8 @@ The commands below drive the project.
 | `make plot-layout` | redraws doc/huira_core_layout.png from the GDS |
 | `make crossings` | runs each block's shortest testbench at the corner crossings and rewrites the tables of doc/crossings.rst |
 | `make cap-range` | runs the stab_ldo and load testbenches over a set of rail capacitors and rewrites doc/cap_range.rst, the stable range of the rail capacitor |
+| `make records` | runs the model testbench at every corner and writes the model's records (doc/records.rst, doc/records/): the untrimmed yield over 1000 seeded model samples and the 0.1 Hz to 100 kHz noise of VBG |
+| `make plots` | makes the records, reruns the testbenches behind the datasheet's curves and redraws doc/plots/ |
 
 `make check` is the test command, and `.ci/run` installs what it needs and
 calls it. The project needs `signoff` on the PATH, together with ngspice 45 and
@@ -151,9 +166,10 @@ failing item is listed in signoff/pending with its reason.
 | folder    | contents                                                        |
 |-----------|-----------------------------------------------------------------|
 | cells/    | one hand-written SPICE subcircuit per block, and the top level  |
-| benches/  | one ngspice testbench per row of the limits, and settled.py, which runs the DC, AC and loop-gain testbenches from a settled power-up |
+| benches/  | one ngspice testbench per row of the limits, settled.py, which runs the DC, AC and loop-gain testbenches from a settled power-up, and fit_model.py, the model's command testbench |
+| model/    | the Python model of VBG (huira_model.py) and its records (records.py) |
 | layout/   | gdstk script of the drawn Brokaw core, and the kit PCell runner  |
-| scripts/  | gm/ID table sweep and plot, HBT and resistor array generator, layout rule script and plot, corner crossings, rail capacitor range |
+| scripts/  | gm/ID table sweep and plot, HBT and resistor array generator, layout rule script and plot, corner crossings, rail capacitor range, datasheet curves |
 | signoff/  | sign-off configuration, the locked limits and the pending list; crossings/ holds the crossing corners, outside CI |
-| doc/      | design review, design failures, corner crossings, rail capacitor range, gm/ID and layout plots |
+| doc/      | datasheet, design review, design failures, corner crossings, rail capacitor range, model records, gm/ID, layout and datasheet plots |
 | tests/    | pytest tests of the project's own Python                         |
