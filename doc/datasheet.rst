@@ -115,14 +115,15 @@ parameter                     min      typ  max      unit
 supply voltage (VDD)          3.0      3.3  3.6      V
 temperature                   -40      27   105      C
 rail load current (VREG)      0             100      uA
-rail capacitor (VREG to VSS)           100           pF
+rail capacitor (VREG to VSS)  68       100  100      pF
 VBG load, gates only                        2        pF
 PD low level                  0             0.3 VDD  V
 PD high level                 0.7 VDD       VDD      V
 ============================  =======  ===  =======  ====
 
 The rail capacitor is the 100 pF of the specification, and every signoff
-testbench uses exactly that value. The supply may ramp up with PD high or
+testbench uses exactly that value. Section 7 gives the runs behind the
+stable range of 68 to 100 pF. The supply may ramp up with PD high or
 low. Ramps of 10, 30 and 200 us with PD held low are covered by the wake
 testbench (section 6.2).
 
