@@ -92,6 +92,24 @@ def noise_row(corner, record):
     return row
 
 
+DENSITY_POINTS = [0.1, 0.3, 1, 3, 10, 30, 100, 300, 1e3, 3e3, 1e4, 3e4, 1e5]
+
+
+def density_table(records):
+    """VBG noise density at a few frequencies a decade, from the .noise sweep."""
+    lines = ["frequency_hz," + ",".join(f"{corner}_nv_per_rthz" for corner in records)]
+    for frequency in DENSITY_POINTS:
+        values = []
+        for record in records.values():
+            f, d = record["frequency"], record["density"]
+            if not f.min() * (1 - 1e-9) <= frequency <= f.max() * (1 + 1e-9):
+                raise model.ModelError(f"the noise sweep does not reach {frequency} Hz")
+            values.append(f"{np.exp(np.interp(np.log(frequency), np.log(f), np.log(d))) * 1e9:.1f}")
+        lines.append(f"{frequency:g}," + ",".join(values))
+    (OUT / "noise_density.csv").write_text("\n".join(lines) + "\n")
+    return lines
+
+
 def write_csv(path, rows, keys):
     lines = [",".join(keys)]
     for row in rows:
@@ -200,6 +218,9 @@ simulated density itself (trapezoid rule), in uVrms.
 {table(ntext, ["corner", "white_nv", "gamma", "flicker_corner_hz", "model_0.1_10_uv", "sim_0.1_10_uv", "model_10_1000_uv", "sim_10_1000_uv", "sim_0.1_100000_uv", "status"],
        ["corner", "white (nV/rtHz)", "gamma", "1/f corner (Hz)", "0.1-10 Hz model", "0.1-10 Hz .noise", "10 Hz-1 kHz model", "10 Hz-1 kHz .noise", "0.1 Hz-100 kHz .noise", "status"])}
 
+The density itself is tabulated in doc/records/noise_density.csv at two
+points a decade, in nV/rtHz.
+
 .. image:: records/noise.png
 """
     (ROOT / "doc" / "records.rst").write_text(text)
@@ -248,6 +269,7 @@ def main(argv=None):
         f"{kind}_{low:g}_{high:g}_uv" for low, high in BANDS for kind in ("model", "sim")] + ["status"]
     write_csv(OUT / "noise.csv", noises, keys)
     if records:
+        density_table(records)
         plots(records, samples_by_corner, args.seed)
     report(yields, noises, command, args.samples, args.seed)
     for row in yields:

@@ -242,3 +242,27 @@ def test_line_moves_vbg_only_through_the_early_effect():
     rise = moved[1] - moved[0]
     vt = model.thermal_voltage(27.0)
     assert rise == pytest.approx(63 / 54 * (12.5 + 1 / math.log(4)) * vt * 1e-3 / 100.71, rel=0.005)
+
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+
+def test_band_rms_of_a_flat_density():
+    sys.path.insert(0, str(ROOT / "model"))
+    import records
+    frequency = np.linspace(0.0, 100.0, 1001)
+    density = np.full_like(frequency, 1e-7)
+    assert records.band_rms(frequency, density, 10.0, 50.0) == pytest.approx(1e-7 * math.sqrt(40.0))
+    with pytest.raises(model.ModelError):
+        records.band_rms(frequency, density, 200.0, 300.0)
+
+
+def test_missing_model_run_is_recorded_as_failed(tmp_path, monkeypatch):
+    sys.path.insert(0, str(ROOT / "model"))
+    import records
+    monkeypatch.setattr(records, "RUNS", tmp_path)
+    monkeypatch.setattr(records, "ROOT", tmp_path)
+    record, reason = records.load("tt")
+    assert record is None
+    assert "no model record" in reason
