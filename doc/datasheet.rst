@@ -759,9 +759,9 @@ signoff run signoff/huira.toml       14 testbenches at tt, ss_cold and      SIGN
 signoff run signoff/huira_core.toml  DRC, LVS, extraction and the core      SIGNOFF PASS, fault
                                      testbench at three corners, planted    caught by LVS
                                      fault hbt_collector_bus
-pytest                               tests of the gm/ID, layout rule,       80 tests, all passed
+pytest                               tests of the gm/ID, layout rule,       82 tests, all passed
                                      settling, rail capacitor and model
-                                     scripts
+                                     scripts, and of the model's records
 ===================================  =====================================  =======================
 
 ``make check`` judges every row at tt, ss_cold and ff_hot, pd_current at
