@@ -88,29 +88,27 @@ def dc_sweep(source, points):
 
 def hbt_unit(folder, header):
     body = f"""Vb  b  0 0.5
+Vib b  b1 0
 Vc  c  0 {model.VCE_UNIT}
 Vch ch 0 {model.VCE_UNIT + 0.25}
 Vcs cs 0 {N2_TARGET}
 Vs  s  0 0
-X1  c  b 0 0 npn13G2 Nx=1
-X2  ch b 0 0 npn13G2 Nx=1
-X3  cs b 0 s npn13G2 Nx=1
+X1  c  b1 0 0 npn13G2 Nx=1
+X2  ch b  0 0 npn13G2 Nx=1
+X3  cs b  0 s npn13G2 Nx=1
 .control
 set wr_singlescale
 {dc_sweep("vb", VBE_POINTS)}
 let ic = -i(vc)
-let ib = -i(vb)
+let ib = i(vib)
 let ich = -i(vch)
 let isub = i(vs)
 wrdata hbt.dat ic ib ich isub
 .endc"""
     ngspice(folder, "hbt", body, header)
-    vbe, (ic, ib_all, ic_high, substrate) = columns(folder / "hbt.dat", 4,
-                                                    len(VBE_POINTS) * len(SWEEP_TEMPS))
+    vbe, (ic, ib, ic_high, substrate) = columns(folder / "hbt.dat", 4,
+                                                len(VBE_POINTS) * len(SWEEP_TEMPS))
     temp = np.repeat(SWEEP_TEMPS, len(VBE_POINTS))
-    # the base source feeds all three units; X3, with its collector at VBG,
-    # is taken out as an equal share of X1 and X2, and X2 by its collector ratio
-    ib = ib_all * 2 / 3 * ic / (ic + ic_high)
     hbt = model.fit_hbt(temp, vbe, ic, ib, ic_high)
     # substrate current of the unit with its collector at VBG, at VBE near 0.5 V
     near = int(np.argmin(np.abs(VBE_POINTS - 0.5)))

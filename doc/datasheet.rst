@@ -445,28 +445,26 @@ The LDO is compensated for 100 pF on VREG, the condition of every limit. Its
 loop stays within 45 degrees of phase margin and 10 dB of gain margin, and
 the 10 to 100 uA step within 150 mV of undershoot, at every corner and both
 loads from 68 pF to 100 pF. The runs that bound this range are listed below,
-from the rail capacitor record (``make cap-range``, extracted core,
-``signoff sim`` with the rail capacitor as the deck parameter creg, sources
-of commit 63a4bd1). The record gives every point that was run.
+from the rail capacitor record (``make cap-range``, one value a side outward
+from 100 pF, extracted core, ``signoff sim`` with the rail capacitor as the
+deck parameter creg, on the sources of the whole run).
 
 ======  ========  ======================  ======================  ==========  ===============================
 C rail  corner    LDO, no load            LDO, 100 uA             undershoot  result
 ======  ========  ======================  ======================  ==========  ===============================
-150 pF  ff_hot    41.7 deg, 50.1 dB       not run                 not run     phase margin missed, upper bound
+150 pF  tt        47.5 deg, 43.6 dB       80.8 deg, 27.8 dB       93.2 mV     met
+150 pF  ss_cold   55.4 deg, 38.7 dB       94.2 deg, 25.2 dB       89.0 mV     met
+150 pF  ff_hot    41.7 deg, 50.1 dB       66.8 deg, 32.5 dB       98.0 mV     phase margin missed, upper bound
 100 pF  all       see section 8           see section 8           see 4.2     met (whole run)
 68 pF   tt        66.6 deg, 36.9 dB       102.3 deg, 21.1 dB      84.7 mV     met
 68 pF   ss_cold   76.3 deg, 31.9 dB       99.2 deg, 18.5 dB       82.4 mV     met
 68 pF   ff_hot    59.0 deg, 43.3 dB       86.0 deg, 25.8 dB       89.3 mV     met
-47 pF   tt        stopped, no result      111.4 deg, 18.1 dB      81.8 mV     left out of the range
 ======  ========  ======================  ======================  ==========  ===============================
 
-At 47 pF every other point met its limits (ss_cold 86.2 deg and 15.5 dB
-at 100 uA, ff_hot 67.4 deg), but the tt point with no load was stopped after
-12 minutes without an operating point, so 47 pF is not claimed. No value
-between 100 pF and 150 pF was run. A smaller capacitor lowers the gain margin
-at 100 uA (18.5 dB at 68 pF and 15.5 dB at 47 pF, ss_cold) and slightly
-lowers the undershoot. A larger one lowers the phase margin with no load,
-which is least at ff_hot.
+No value below 68 pF or between 100 pF and 150 pF was run, so the range may
+be wider than stated. A smaller capacitor lowers the gain margin at 100 uA
+(18.5 dB at 68 pF, ss_cold) and slightly lowers the undershoot. A larger one
+lowers the phase margin with no load, which is least at ff_hot.
 
 8. Loop margins
 ===============
@@ -580,7 +578,7 @@ tn (1/K)                           1.674e-4    1.668e-4    1.671e-4
 VG0 (V)                            0.9475      0.9477      0.9476
 eta                                6.741       6.733       6.738
 IS_r of a unit (A)                 1.216e-17   9.002e-18   1.531e-17
-beta at 15 nA and 27 C             546         315         979
+beta at 15 nA and 27 C             497         299         828
 VAF (V)                            198         199         197
 fit of VBE, largest residual (mV)  0.217       0.219       0.219
 rhigh unit at 27 C (ohm)           18338       22911       13765
@@ -605,14 +603,14 @@ sensitivity that alone moves VBG by about -6 mV against an ideal 4:1.
 The model is compared with the transistor VBG of the whole macro (Brokaw
 core extracted, other blocks schematic), swept from -40 to 105 C in steps of
 1 C from a settled power-up. The row model_agreement allows 2 mV. The
-largest difference lies at 105 C at every corner, where the transistor VBG
-rises faster than the model.
+largest difference lies at 105 C at tt and ff_hot, where the transistor
+VBG rises faster than the model, and near -16 C at ss_cold.
 
 ==================================  =========  =========  =========  ========
 figure                              tt         ss_cold    ff_hot     limit
 ==================================  =========  =========  =========  ========
-model.vbg_error_mv, whole run       0.523      0.479      0.959      2 mV
-model.vbg_error_mv, make records    0.523      0.479      0.959      2 mV
+model.vbg_error_mv, whole run       0.311      0.271      0.758      2 mV
+model.vbg_error_mv, make records    0.311      0.271      0.758      2 mV
 ==================================  =========  =========  =========  ========
 
 9.4 Line
@@ -646,7 +644,7 @@ At tt the model's 5.85 mV lies between the transistor runs: 7.23 mV over the
 30 samples of CI's seed and 5.52 mV over 100 samples of the seed 20261225
 (section 4.2). The untrimmed yield record (``make records``, 1000 model
 samples a corner, seed 20261225) against VBG within 1.5 % of 1.2 V gives
-99.8 % at tt, 100.0 % at ss_cold and 97.9 % at ff_hot, with sample sigmas of
+99.8 % at tt, 100.0 % at ss_cold and 97.8 % at ff_hot, with sample sigmas of
 5.95, 4.51 and 7.49 mV.
 
 .. image:: records/yield.png

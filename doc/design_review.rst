@@ -290,8 +290,8 @@ gives those of the whole run itself.
    * - R1
      - VBG at the bases with a PTAT gain of 17.2 drifts by about 510 ppm/C
      - The model, with the core at its zero-TC point (5 R10/R11 = 12.5, divider 9/54) and its parameters fitted from block runs, follows the transistor VBG over -40 to 105 C
-     - model at tt, ss_cold, ff_hot: vbg_error_mv 0.52, 0.48, 0.96 mV (limit 2 mV), largest at 105 C (design failures 7.3)
+     - model at tt, ss_cold, ff_hot: vbg_error_mv 0.31, 0.27, 0.76 mV (limit 2 mV), largest at 105 C at tt and ff_hot (design failures 7.3)
    * - R2
      - Minimum-width resistor units give 16.7 mV of mismatch sigma
      - The model's sigma, split by source with unit sigmas measured at the corner, is led by the npn13G2 area draw; the rhigh units and the mirror each give about 1.5 to 2.4 mV
-     - model at tt: 5.19 (npn13G2), 1.90 (rhigh), 1.90 (mirror), 5.85 mV in all; yield record at tt, ss_cold, ff_hot: 99.8, 100.0, 97.9 % within 1.5 % of 1.2 V, sigma 5.95, 4.51, 7.49 mV
+     - model at tt: 5.19 (npn13G2), 1.90 (rhigh), 1.90 (mirror), 5.85 mV in all; yield record at tt, ss_cold, ff_hot: 99.8, 100.0, 97.8 % within 1.5 % of 1.2 V, sigma 5.95, 4.51, 7.49 mV

@@ -755,7 +755,8 @@ model error at ff_hot fell from 1.57 to 0.96 mV.
 -----------------------------
 
 At every corner the transistor VBG rises faster than the model above about
-80 C, and the largest error (0.48 to 0.96 mV) lies at 105 C. A comparison of
+80 C, and at tt and ff_hot the largest error (0.31 and 0.76 mV in the whole
+run named in the README) lies at 105 C. A comparison of
 the macro's inner nodes with the model at ff_hot showed VE about 1.6 mV
 above the model at 105 C while dVBE agreed within 0.07 mV, so the ratio of
 the two collector currents, not the HBT unit, is off. The leakage of each
@@ -784,3 +785,15 @@ the first point of a downward sweep (-82 mV at 3.6 V), and neither the
 nodesets nor tighter tolerances changed it. The sweep now runs twice and only
 the second is kept, which starts from the first one's last point and gives
 2.6 uV at 3.0 V.
+
+7.6 Base current of the HBT unit
+--------------------------------
+
+The HBT unit testbench first fed three units (at VCE 0.75 V, 1.0 V and
+1.2 V) from one base source and divided its current among them by their
+collector currents. That put beta 5 % to 18 % high (315 against 299 at
+ss_cold), so the model's base-current lift through RDT was low. The unit at
+0.75 V now has its own ammeter in its base. The largest model error fell
+from 0.52, 0.48 and 0.96 mV to 0.31, 0.27 and 0.76 mV at tt, ss_cold and
+ff_hot (runs of ``make records``).
+

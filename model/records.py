@@ -28,7 +28,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
 from model import huira_model as model  # noqa: E402
+from crossings import grid  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 RUNS = ROOT / "build" / "signoff" / "records"
@@ -55,9 +57,7 @@ def load(corner):
         return None, f"no model record in {run.relative_to(ROOT)}"
     record = json.loads(path.read_text())
     noise = np.loadtxt(run / "noise.csv", delimiter=",", skiprows=1, ndmin=2)
-    # refitted here, so that a record follows the model's present noise fit
-    return record | {"frequency": noise[:, 0], "density": noise[:, 1],
-                     "noise": model.fit_noise(noise[:, 0], noise[:, 1])}, ""
+    return record | {"frequency": noise[:, 0], "density": noise[:, 1]}, ""
 
 
 def band_rms(frequency, density, low, high):
@@ -156,11 +156,7 @@ def plots(records, samples_by_corner, seed):
 
 
 def table(rows, keys, heads):
-    widths = [max(len(h), *(len(r[k]) for r in rows)) for k, h in zip(keys, heads)]
-    rule = "  ".join("=" * w for w in widths)
-    lines = [rule, "  ".join(h.ljust(w) for h, w in zip(heads, widths)), rule]
-    lines += ["  ".join(r[k].ljust(w) for k, w in zip(keys, widths)) for r in rows]
-    return "\n".join(lines + [rule])
+    return "\n".join(grid(heads, [[r[k] for k in keys] for r in rows]))
 
 
 def report(yields, noises, command, samples, seed):

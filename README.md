@@ -93,7 +93,7 @@ corner, the rail capacitor's stable range and the drawn core.
 | prereg_gain_margin | stab_prereg.gain_margin_db | 36.4 (iload=100u) | 35.7 (iload=100u) | 37.2 (iload=100u) | ≥ 10 dB | met | extracted core, whole run |
 | ldo_phase_margin | stab_ldo.phase_margin_deg | 57.1 (iload=0) | 65.9 (iload=0) | 50.3 (iload=0) | ≥ 45 deg | met | extracted core, whole run |
 | ldo_gain_margin | stab_ldo.gain_margin_db | 24.4 (iload=100u) | 21.7 (iload=100u) | 29.1 (iload=100u) | ≥ 10 dB | met | extracted core, whole run |
-| model_agreement | model.vbg_error_mv | 0.523 | 0.479 | 0.959 | ≤ 2 mV | met | model against the extracted core, whole run |
+| model_agreement | model.vbg_error_mv | 0.311 | 0.271 | 0.758 | ≤ 2 mV | met | model against the extracted core, whole run |
 | noise_0p1_10hz | model.noise_0p1_10hz_uvrms | 30.2 | 27.4 | 33.0 | ≤ 10 uVrms | **missed** (stretch) | model, an estimate from .noise of the macro with the extracted core, whole run |
 | model.sigma_mv (the model's own sigma, no row) | model.sigma_mv | 5.85 | 4.43 | 7.36 | – | – | model, whole run |
 | dc.idd_ua (supply current, no row) | dc.idd_ua | 18.06 | 12.58 | 29.42 | specification: at most 30 uA | met | extracted core, whole run |
@@ -107,7 +107,7 @@ that the untrimmed yield counts against.
 
 The model's records (`make records`, doc/records.rst, model fitted from the
 block runs of the model testbench, outside CI) give an untrimmed yield of
-99.8, 100.0 and 97.9 % at tt, ss_cold and ff_hot against VBG within 1.5 % of
+99.8, 100.0 and 97.8 % at tt, ss_cold and ff_hot against VBG within 1.5 % of
 1.2 V, over 1000 model samples a corner of the seed 20261225. They give
 27.4 to 33.0 uVrms of VBG noise from 0.1 to 10 Hz and 154 to 189 uVrms from
 0.1 Hz to 100 kHz, estimates from .noise. The model's sigma at tt, 5.85 mV,
