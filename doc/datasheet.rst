@@ -585,9 +585,9 @@ rhigh unit at 27 C (ohm)           18338       22911       13765
 rhigh tc1 (1/K), tc2 (1/K2)        -2.30e-3,   -2.30e-3,   -2.30e-3,
                                    2.1e-6      2.1e-6      2.1e-6
 mirror ratio m at 1 uA, 27 C       3.96799     3.96818     3.96785
-follower offset N1 - VBG at 27 C   3.18 mV     -2.69 mV    4.22 mV
-current exponent of IC10 at 27 C   1.736       1.733       1.738
-IC10, IC11 at the corner (uA)      3.94, 0.99  2.08, 0.53  8.04, 2.03
+follower offset N1 - VBG at 27 C   3.20 mV     -2.67 mV    4.25 mV
+current exponent of IC10 at 27 C   1.735       1.733       1.737
+IC10, IC11 at the corner (uA)      3.94, 0.99  2.08, 0.52  8.04, 2.03
 =================================  ==========  ==========  ==========
 
 VG0 and eta are fitted together with the ideality's temperature

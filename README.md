@@ -55,7 +55,7 @@ The pins are listed below.
 
 All figures below come from one whole run of `make check` (`signoff run
 signoff/huira.toml` and `signoff run signoff/huira_core.toml`), the one that
-`.ci/run` made in a fresh clone of commit d3425c4 on 2026-12-25, named "whole
+`.ci/run` made in a fresh clone of commit c269a93 on 2026-12-25, named "whole
 run" in the tables.
 
 The Brokaw core is drawn (layout/huira_core.py) and every row of the macro is
@@ -134,9 +134,9 @@ The corner crossings (ss at 3.0 V and -40 C with res and cap at bcs, ff at
 3.6 V and 105 C with res and cap at wcs, ff at 3.0 V and 105 C) are tabulated
 in doc/crossings.rst with the command that made them.
 
-That `.ci/run` took 18 min 39 s of wall time and 111 min of CPU time (user)
-on 8 cores, with nothing else running; signoff's spec check took 896 s of it
-and its faults check 164 s. huira and huira_core both ended SIGNOFF PASS, with
+That `.ci/run` took 19 min 11 s of wall time and 113 min of CPU time (user)
+on 8 cores, with nothing else running; signoff's spec check took 920 s of it
+and its faults check 169 s. huira and huira_core both ended SIGNOFF PASS, with
 the two stretch rows printed as missed, and the 82 pytest tests passed. The
 figures of every transistor row are the same as in the run of commit 71a9400
 before the model was added.
