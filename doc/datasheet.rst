@@ -93,15 +93,22 @@ pin   direction  function                   range
 ====  =========  =========================  ============================
 VDD   supply     I/O rail                   3.0 to 3.6 V
 VSS   ground     substrate and return       0 V
-PD    input      power-down, asserted high  VIL 0.3 VDD, VIH 0.7 VDD
+PD    input      power-down, asserted high  low at VSS, high at VDD
 VBG   output     bandgap reference          1.2 V, gate loads up to 2 pF
 VREG  output     capless rail               1.2 V, 0 to 100 uA, 100 pF
 ====  =========  =========================  ============================
 
-PD has no internal pull-up or pull-down and must be driven. Its levels are
-those of a CMOS inverter on VDD and were not swept, because every testbench
-drives PD from rail to rail through 1 kohm. VBG drives gate loads only. Every testbench loads it with 2 pF and no DC current, and a DC
-load on VBG was not simulated.
+PD has no internal pull-up or pull-down and must be driven from rail to
+rail, low at VSS and high at VDD, as every testbench drives it through
+1 kohm. Intermediate levels are not supported. PD held at 0.3 VDD keeps the
+macro from starting, because PD drives the gates of the start-up's reset
+switches directly, and from about 0.25 VDD they sink more than the current
+that charges BUP, so HOLD stays high. PD at 0.7 VDD in power-down draws more
+than the 0.5 uA limit, because the PMOS of the PD buffer conducts while its
+input is below VDD.
+
+VBG drives gate loads only. Every testbench loads it with 2 pF and no DC
+current, and a DC load on VBG was not simulated.
 
 3. Operating conditions
 =======================
@@ -117,8 +124,8 @@ temperature                   -40      27   105      C
 rail load current (VREG)      0             100      uA
 rail capacitor (VREG to VSS)  68       100  100      pF
 VBG load, gates only                        2        pF
-PD low level                  0             0.3 VDD  V
-PD high level                 0.7 VDD       VDD      V
+PD low level                  0             0        V
+PD high level                 VDD           VDD      V
 ============================  =======  ===  =======  ====
 
 The rail capacitor is the 100 pF of the specification, and every signoff
@@ -385,7 +392,8 @@ has a 5 us PD pulse 4 us into a wake. Three more runs ramp VDD in 10, 30
 and 200 us with PD held low and count from VDD within 5 % of its final
 value. A wake in which BOOST is still high at the end of its window voids
 the run. The figure t_ready_us is the worst of the six cases, and the limit
-is 20 us.
+is 20 us. It does not include a single wake after a long power-down, which
+takes longer at ss_cold than any case below.
 
 The wake-up times of every case are given below, from the wake testbench's
 log (extracted core, whole run).

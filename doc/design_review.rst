@@ -295,3 +295,22 @@ gives those of the whole run itself.
      - Minimum-width resistor units give 16.7 mV of mismatch sigma
      - The model's sigma, split by source with unit sigmas measured at the corner, is led by the npn13G2 area draw; the rhigh units and the mirror each give about 1.5 to 2.4 mV
      - model at tt: 5.19 (npn13G2), 1.90 (rhigh), 1.90 (mirror), 5.85 mV in all; yield record at tt, ss_cold, ff_hot: 99.8, 100.0, 97.8 % within 1.5 % of 1.2 V, sigma 5.95, 4.51, 7.49 mV
+
+7. Cases found on the landed macro
+==================================
+
+Runs of the landed macro outside its testbenches found the cases below. Each
+row gives the case, the action taken and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - case
+     - action
+     - run
+   * - D1
+     - PD at 0.3 VDD prevents start-up, PD at 0.7 VDD draws over 0.5 uA, and the worst wake omits a single wake after long power-down
+     - Rail-to-rail PD levels and the omitted wake stated
+     - None, documents only

@@ -47,7 +47,7 @@ The pins are listed below.
 |------|-----------|--------------------|------------------------------|
 | VDD  | supply    | I/O rail           | 3.0 to 3.6 V                 |
 | VSS  | ground    | substrate, return  | 0 V                          |
-| PD   | input     | 1 = power-down     | VIL 0.3 VDD, VIH 0.7 VDD     |
+| PD   | input     | 1 = power-down     | rail to rail, low at VSS and high at VDD |
 | VBG  | output    | bandgap reference  | 1.2 V, gate loads to 2 pF    |
 | VREG | output    | capless rail       | 1.2 V, 0 to 100 uA, 100 pF   |
 
@@ -82,7 +82,7 @@ corner, the rail capacitor's stable range and the drawn core.
 | vbg_psrr_100k | psrr.vbg_psrr_100k_db | 13.4 | 11.0 | 17.0 | ≥ 40 dB | **missed** (stretch) | extracted core, whole run |
 | iq | iq.idd_ua | 18.06 | – | – | ≤ 30 uA | met | extracted core, whole run |
 | pd_current | pd.idd_ua | 0.121 (temp=-40) | 0.246 (temp=-40) | 0.031 (temp=-40) | ≤ 0.5 uA | met | extracted core, whole run |
-| wake_time | wake.t_ready_us | 8.58 | 13.74 | 14.81 | ≤ 20 us | met | extracted core, whole run |
+| wake_time | wake.t_ready_us | 8.58 | 13.74 | 14.81 | ≤ 20 us | met, without a single wake after a long power-down (below the table) | extracted core, whole run |
 | wake_vce_max | wake.vce_max_v | 1.470 | 1.457 | 1.420 | ≤ 1.5 V | met | extracted core, whole run |
 | startup_vbg | startup.vbg_v | 1.199 | 1.200 | 1.203 | ≥ 1.164 V | met | extracted core, whole run |
 | startup_vce_max | startup.vce_max_v | 1.298 | 1.347 | 1.156 | ≤ 1.5 V | met | extracted core, whole run |
@@ -97,6 +97,9 @@ corner, the rail capacitor's stable range and the drawn core.
 | noise_0p1_10hz | model.noise_0p1_10hz_uvrms | 30.2 | 27.4 | 33.0 | ≤ 10 uVrms | **missed** (stretch) | model, an estimate from .noise of the macro with the extracted core, whole run |
 | model.sigma_mv (the model's own sigma, no row) | model.sigma_mv | 5.85 | 4.43 | 7.36 | – | – | model, whole run |
 | dc.idd_ua (supply current, no row) | dc.idd_ua | 18.06 | 12.58 | 29.42 | specification: at most 30 uA | met | extracted core, whole run |
+
+wake.t_ready_us does not include a single wake after a long power-down,
+which takes longer at ss_cold than the cases of the wake testbench.
 
 A longer mismatch run of another seed, `signoff sim signoff/huira.toml
 mismatch --samples 100 --seed 20261225` (extracted core, outside CI, on the
