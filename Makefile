@@ -14,7 +14,7 @@ DEVICES := sg13_hv_nmos sg13_hv_pmos sg13_lv_pmos
 CORNERS := tt ss_cold ff_hot
 TABLES  := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),build/gmid/$(device)_$(corner).csv))
 
-.PHONY: all build gmid layout plot plot-layout plots records check crossings cap-range clean
+.PHONY: all build gmid layout plot plot-layout plots records check crossings cap-range sequences clean
 
 # ------------------------------------------------------------------------------
 # Typical figures
@@ -69,7 +69,7 @@ check: build
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------------------
-# Corner crossings and rail capacitor range, outside check
+# Corner crossings, rail capacitor range and sequences, outside check
 # ------------------------------------------------------------------------------
 
 crossings:
@@ -77,6 +77,9 @@ crossings:
 
 cap-range:
 	$(PYTHON) scripts/cap_range.py --simulate
+
+sequences: layout
+	$(PYTHON) scripts/sequences.py --simulate --jobs 8
 
 clean:
 	rm -rf build

@@ -53,16 +53,17 @@ XCVL  VL VSS  cap_cmim w=84u l=84u                    $ 10.6 pF, Q of the LDO pa
 * VL minimum load, the IB_PRE sink through a diode
 XMIB VL VL IB VSS sg13_hv_nmos w=2u l=2u as=1.2p ad=1.2p ps=5.2u pd=5.2u
 
-* hold, GATE to VDD while HOLD is high
-* Only GATE is pulled up, and PFB follows through RZ in a few microseconds.
-* A hard pull-up on PFB would couple VL up through CPFB.
+* hold, GATE and PFB to VDD while HOLD is high
+* PFB is held as well, because the VL discharge drags it down through CPFB,
+* and GATE would fall back to it through RZ when HOLD releases.
 XMHIp HOLDN HOLD VDD VDD sg13_hv_pmos w=1u   l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 XMHIn HOLDN HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XMH   GATE HOLDN VDD VDD sg13_hv_pmos w=2u   l=0.5u as=1.2p ad=1.2p ps=5.2u pd=5.2u
+XMHF  PFB  HOLDN VDD VDD sg13_hv_pmos w=2u   l=0.5u as=1.2p ad=1.2p ps=5.2u pd=5.2u
 
 * VL and N2 discharge while HOLD is high, so every wake starts from VL = 0
 XMDL  VL HOLD VSS VSS sg13_hv_nmos w=1u   l=2u as=0.6p ad=0.6p ps=3.2u pd=3.2u  $ about 40 uA, VL below 0.3 V in 1 us
-XMDN  N2 HOLD VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XMDN  N2 HOLD VSS VSS sg13_hv_nmos w=0.5u l=20u as=0.3p ad=0.3p ps=2.2u pd=2.2u  $ weak, so that the mirror does not pump N1 while VL is still up
 
 * wire load estimates
 Cw_gate GATE VSS 30f

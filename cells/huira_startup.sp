@@ -52,14 +52,13 @@ XML5 LW   STB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 * FLAGB, set high by HOLD through BUP and cleared by T. XMF7p sets it again
 * while the kicks run (STK low), and T overrides it. The 12 nA sink ends
 * the pull-down after about 30 us even if the limiter never trips; it is
-* switched off with BUP, because in power-down its gate G1 floats to VDD
-* while XMF1p holds FLAGB high, and it then drew 3 uA. The
-* STB branch holds FLAGB low once BOOST has fallen. No positive feedback is
-* used, so the operating point has one solution.
+* switched off with BUP as well, since in power-down XMF1p holds FLAGB high.
+* The STB branch holds FLAGB low once BOOST has fallen. No positive feedback
+* is used, so the operating point has one solution.
 XMF1p FLAGB BUP   VDD VDD sg13_hv_pmos w=1u   l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 XMF1n FLAGB T     VSS VSS sg13_hv_nmos w=1u   l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 XMF2n FLAGB G1    FS2 VSS sg13_hv_nmos w=0.5u l=40u  as=0.3p ad=0.3p ps=2.2u pd=2.2u  $ 1/80 of G1, about 12 nA
-XMF6n FS2   BUP   VSS VSS sg13_hv_nmos w=0.5u l=2u   as=0.3p ad=0.3p ps=2.2u pd=2.2u  $ off in power-down, where G1 floats to VDD and XMF1p holds FLAGB high
+XMF6n FS2   BUP   VSS VSS sg13_hv_nmos w=0.5u l=2u   as=0.3p ad=0.3p ps=2.2u pd=2.2u  $ off in power-down, where XMF1p holds FLAGB high
 XMF4n FLAGB STB   FS  VSS sg13_hv_nmos w=0.5u l=2u   as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XMF5n FS    BUP   VSS VSS sg13_hv_nmos w=0.5u l=2u   as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XCF   FLAGB VSS   cap_cmim w=13u l=13u                                                $ 0.26 pF, 30 us on the sink alone; at 12u x 12u the wake bench stalled on Q11 at tt
@@ -96,12 +95,16 @@ XMKL1 VL STB   K4  VDD sg13_hv_pmos w=2u   l=0.5u as=1.2p ad=1.2p ps=5.2u pd=5.2
 XMKL3 K4 BOOST VDD VDD sg13_hv_pmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 
 * PFB pull-down, 1 uA reference times 12, while BOOST and not FLAG; the
-* reference branch is switched too so that it costs nothing afterwards
+* reference branch is switched too so that it costs nothing afterwards.
+* XMG6 discharges G1 while HOLD is high. G1 floats up to VDD while BOOST is
+* low, and left there it opened the next wake with a pull-down spike that
+* coupled VL 0.3 V below VSS through CPFB.
 XMG0 G1  G1    G0  VSS sg13_hv_nmos w=1u  l=1u   as=0.6p ad=0.6p ps=3.2u  pd=3.2u
 XMG3 G0  BOOST VSS VSS sg13_hv_nmos w=1u  l=0.5u as=0.6p ad=0.6p ps=3.2u  pd=3.2u
 XMG1 PFB BOOST G3  VSS sg13_hv_nmos w=4u  l=0.5u as=2.4p ad=2.4p ps=9.2u  pd=9.2u
 XMG4 G3  FLAGB G2  VSS sg13_hv_nmos w=4u  l=0.5u as=2.4p ad=2.4p ps=9.2u  pd=9.2u
 XMG5 G3  STB   VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XMG6 G1  HOLD  VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XMG2 G2  G1    VSS VSS sg13_hv_nmos w=12u l=1u   as=7.2p ad=7.2p ps=25.2u pd=25.2u  $ 12 uA at tt, CPFB to MP20 conduction in about 1 us
 
 * weak PFB pull-down while BOOST and C, that is while the core carries no

@@ -152,10 +152,10 @@ signoff/huira.toml`` and ``signoff run signoff/huira_core.toml``) at the
 three corners of the specification's limits. The crossing run is the run
 given in huira corner crossings, section 1.2, with its command::
 
-   signoff sim signoff/crossings/huira_crossings.toml dc line stab_prereg startup stab_ldo load pd --corner ss_cold_bcs,ff_hot_wcs,ff_hot_lowv -j 6 --out build/sim/crossings
+   signoff sim signoff/crossings/huira_crossings.toml dc line stab_prereg startup stab_ldo load pd wake --corner ss_cold_bcs,ff_hot_wcs,ff_hot_lowv,ss_hot_lowv -j 6 --out build/sim/crossings
 
-It runs each block's shortest testbench at three crossings of the
-specification's ranges, outside CI. In both runs every testbench simulates
+It runs each block's shortest testbench and the wake testbench at four
+crossings of the specification's ranges, outside CI. In both runs every testbench simulates
 the macro with the Brokaw core extracted from its drawn layout and the other
 four blocks as schematics. The values.csv of signoff labels every figure
 "schematic", so the source given here follows the configuration instead.
@@ -171,6 +171,7 @@ ff_hot       ff   3.6      105    bcs  bcs  bcs  whole run
 ss_cold_bcs  ss   3.0      -40    bcs  bcs  wcs  crossing run
 ff_hot_wcs   ff   3.6      105    wcs  wcs  bcs  crossing run
 ff_hot_lowv  ff   3.0      105    bcs  bcs  bcs  crossing run
+ss_hot_lowv  ss   3.0      105    wcs  wcs  wcs  crossing run
 ===========  ===  =======  =====  ===  ===  ===  ===================
 
 4.2 Characteristics
@@ -265,7 +266,7 @@ model (model_agreement and noise_0p1_10hz) are in section 9.
 
 The following notes apply to the table.
 
-* The tempco, psrr, wake, iq and mismatch testbenches were not run at the
+* The tempco, psrr, iq and mismatch testbenches were not run at the
   crossings. Rows that the limits give at typical alone (vbg_typical,
   vbg_mismatch_sigma, iq) are judged at tt only.
 * The temperature coefficient is taken at each corner's process and supply
@@ -352,8 +353,9 @@ bias           master switched off at the foot of its  master and IB_SU up first
                VGS-referenced source held off          high
 start-up       BUP and the sense node reset, so HOLD   HOLD falls once IB_SU has charged BUP,
                is high and BOOST low                   then pull-down, kicks and BOOST
-pre-regulator  HOLD pulls GATE to VDD, so MP20 is      PFB pulled down by the start-up until
-               off, and discharges VL and N2 to VSS    VL reaches its limit, then the loop
+pre-regulator  HOLD pulls GATE and PFB to VDD, so MP20  PFB pulled down by the start-up until
+               is off, and discharges VL and N2 to     VL reaches its limit, then the loop
+               VSS
 core           no supply, VBG falls below 0.1 V        kicked out of its zero-current state
                                                        into N1 and VBG
 LDO            no bias, VREG discharged by HOLD at     pass gate tied to VL while BOOST is
@@ -362,7 +364,14 @@ LDO            no bias, VREG discharged by HOLD at     pass gate tied to VL whil
 
 HOLD is the inverse of BUP, a node that a MIM capacitor keeps low until the
 start-up reference has charged it. The gate of MP20 is therefore held at VDD
-from the first millivolt of a supply ramp, whatever the level of PD.
+from the first millivolt of a supply ramp, whatever the level of PD. PFB,
+the node of C_PFB, is held at VDD with it, because the VL discharge would
+otherwise drag it down through C_PFB, and the gate would fall back to it
+through RZ at the release. After a PD pulse of any width, the pass gate and
+PFB therefore start the wake from VDD, as after a long power-down. N2 is
+discharged through a weak switch, so that the mirror does not drive N1 up
+while VL is still falling, and the start-up's pull-down reference G1 is
+discharged as well, so that the next wake begins without a pull-down spike.
 
 After PD release the wake-up runs as follows. The start-up pulls PFB down,
 so MP20 conducts and VL rises, while a VL kick keeps PFB from coupling VL

@@ -314,3 +314,7 @@ row gives the case, the action taken and the run that now covers it.
      - PD at 0.3 VDD prevents start-up, PD at 0.7 VDD draws over 0.5 uA, and the worst wake omits a single wake after long power-down
      - Rail-to-rail PD levels and the omitted wake stated
      - None, documents only
+   * - D2
+     - After short PD pulses, fast ramps or brown-outs the pass gate fell to a stale PFB: VCE 1.72 V, wake-up 20.1 us
+     - PFB held with GATE during HOLD (design failures 2.8)
+     - wake and startup, every corner; make sequences

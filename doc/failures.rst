@@ -453,6 +453,85 @@ The same power-ups of stab_prereg (0 and 100 uA) and stab_core at ss_cold,
 run alone for their first 2 us, took 2.3 to 2.5 s, so they do not show it.
 stab_prereg, stab_core, line, psrr and tempco were not run to the end.
 
+2.8 Pass gate after a short power-down or a brown-out
+-----------------------------------------------------
+
+HOLD pulled only GATE to VDD. While it was high, the VL discharge dragged
+PFB down through CPFB, and through about 420 kohm of RZ with 9.6 pF PFB
+took about 4 us to follow GATE back up. When HOLD released earlier than that, GATE fell
+back to PFB through RZ within 0.1 us, MP20 ran fully on, and VL rose 0.6 to
+0.7 V past its working value before the core carried current. N2 followed
+VL through the diode side of the mirror, and the collector clamps did not
+hold it. After a brown-out to 0 V at ff_hot, PFB stood at 0.48 V when VDD
+was back, against 3.57 V on GATE. The wake testbench pulsed PD at three
+fixed moments with no load and ramped VDD no faster than 10 us, so it never
+met the case. The sequence testbench (benches/sequence.sp, 1 ohm supply
+source, extracted core, on the sources before the fix) gave:
+
+* 0.3 us PD pulse from the settled state, tt, 100 uA: VCE 1.609 V, VL 2.88 V;
+* 1 us VDD ramp with PD low, ff_hot: VCE 1.567 V;
+* brown-out to 0 V for 10 us with 1 us edges, ff_hot: VCE 1.721 V, VL 2.81 V;
+* 5 us PD pulse from the settled state at ss, 3.0 V, 105 C: wake-up 20.09 us,
+  because VL overshot to 2.45 V and the weak DC path took 15 us to return.
+
+XMHF now pulls PFB to VDD together with GATE, so every wake starts from the
+state of a long power-down, whatever the width of the PD pulse. Two more
+faults showed once it did, and both are mended:
+
+* At PD entry during a wake, XMDN pulled N2, the mirror's gate, to VSS while
+  VL was still up. M10 then drove N1 to 1.86 V, and VCE of Q10 reached
+  1.671 V at ss_cold with a pulse 12 us into a wake (1.516 V before XMHF,
+  which lifts VL a little as PFB rises). XMDN is now 0.5 x 20 um, about a
+  microampere, so N2 follows VL down instead.
+* G1, the gate of the pull-down mirror, floats up to VDD in operation. At the
+  next wake it opened with a spike that pulled PFB down 0.9 V in 50 ns and
+  coupled VL to -0.38 V (tt, 10 us pulse from the settled state). Before
+  XMHF, PFB was already low and the spike went unseen. XMG6 now discharges
+  G1 while HOLD is high.
+
+The attempts are listed below, each run at the corner named with the
+sequence testbench and the core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figures
+     - Outcome
+   * - 1
+     - XMHF pulls PFB to VDD while HOLD is high
+     - The four cases above: VCE 1.288, 0.724 and 0.907 V, wake-up 11.71 us.
+       PD pulse 12 us into a wake at ss_cold: VCE 1.671 V at PD entry
+     - Kept, changed further
+   * - 2
+     - As 1, with PFB held by a PMOS diode one threshold below VDD
+     - Single wake at ss_cold 18.08 us against 18.70 us, but in a long
+       power-down RZ charges PFB to VDD from GATE all the same
+     - Dropped
+   * - 3
+     - As 1, XMDN left out, or 0.5 x 20 um
+     - PD pulse 12 us into a wake at ss_cold: VCE 1.147 V left out, 1.139 V
+       weak
+     - Kept, weak, so that N2 is still discharged in power-down
+   * - 4
+     - As 3, G1 held at VSS while BOOST is low
+     - VL stays above -1 mV in every case. stab_prereg at tt with 100 uA
+       found no operating point, because G2 and G5 float with G1 at VSS
+     - Dropped
+   * - 5
+     - As 3, G1 discharged while HOLD is high (XMG6)
+     - VL above -1 mV, stab_prereg at tt 70.2 deg and 36.4 dB at 100 uA, as
+       before
+     - Kept
+
+Every wake now runs the whole start-up, so at ss_cold each one takes as long
+as a wake after a long power-down: 18.2 to 19.4 us, against 12.2 to 13.7 us
+for the wakes after a pulse before the change, which restarted from the
+stale pass gate. The single wake after a long power-down at ss_cold took
+17.39 us before the change and 19.11 us after it (sequence testbench). The
+figures of every case are in huira sequences, section 2.
+
 3. LDO
 ======
 
@@ -666,6 +745,25 @@ In the same run, sample 8 of the mismatch testbench's fixed seed stopped at
 solver and with a maximum step of 7 ns. With a charge tolerance of 1e-16 C
 (`.options chgtol=1e-16` in the testbench) the same deck ran to the end
 (VBG 1194.72 mV), so the testbench now sets it.
+
+4.14 Solver of the sequence and wake testbenches
+------------------------------------------------
+
+With the sequences of 2.8 the wake testbench runs about twice as long as
+before. The KLU solver ran a 100 us case of the sequence testbench at tt in
+63 s of CPU against 99 s with the default solver, with the same figures to
+five digits, so the wake and sequence testbenches now use it. With KLU the
+operating point of the unpowered macro at t = 0 failed at ss_cold with the
+100 uA rail load (gmin and source stepping failed, and the transient
+operating point stopped with a time step too small). The supply starts at
+0 V, so every node starts at 0 V, and both testbenches now start the
+transient from there (uic), which gave the same figures as the default
+solver's operating point in the three cases compared. In the first record of
+``make sequences``, two of 336 cases stopped with a time step too small in
+one HBT of the core array (ss_cold, 100 uA, a 0.1 us brown-out to 1.5 V at
+61.3 us, and ff_hot, 100 uA, a 1 ms ramp at 335 us). With the charge
+tolerance of 4.13 both ran to the end, and a third case gave the same
+figures with it and without it, so both testbenches set it too.
 
 5. Open failures
 ================

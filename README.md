@@ -20,7 +20,9 @@ biased from a VGS-referenced source on rhigh, whose current moves little over
 the corners (design failures 1.6). The start-up holds the pass gate in
 power-down, pulls PFB down after PD release until VL reaches its limit with
 the core carrying current, kicks N1, VBG and VL, and takes the core out of its
-zero-current state. While it runs, the LDO's pass gate is held at VL, so the
+zero-current state. PFB is held at VDD with the pass gate in power-down, so
+that after a PD pulse of any width the wake starts from the state of a long
+power-down (design failures 2.8). While it runs, the LDO's pass gate is held at VL, so the
 rail rises only once VL is in place (design failures 2.7). The OTA's tail also
 follows the load through a small copy of the pass device (design failures 3.5).
 
@@ -157,6 +159,7 @@ The commands below drive the project.
 | `make cap-range` | runs the stab_ldo and load testbenches over a set of rail capacitors and rewrites doc/cap_range.rst, the stable range of the rail capacitor |
 | `make records` | runs the model testbench at every corner and writes the model's records (doc/records.rst, doc/records/): the untrimmed yield over 1000 seeded model samples and the 0.1 Hz to 100 kHz noise of VBG |
 | `make plots` | makes the records, reruns the testbenches behind the datasheet's curves and redraws doc/plots/ |
+| `make sequences` | runs the sequence testbench over PD pulses, supply ramps and brown-outs swept by count at four corners and both loads, and rewrites doc/sequences.rst and doc/sequences.csv |
 
 `make check` is the test command, and `.ci/run` installs what it needs and
 calls it. The project needs `signoff` on the PATH, together with ngspice 45 and
@@ -170,10 +173,10 @@ failing item is listed in signoff/pending with its reason.
 | folder    | contents                                                        |
 |-----------|-----------------------------------------------------------------|
 | cells/    | one hand-written SPICE subcircuit per block, and the top level  |
-| benches/  | one ngspice testbench per row of the limits, settled.py, which runs the DC, AC and loop-gain testbenches from a settled power-up, and fit_model.py, the model's command testbench |
+| benches/  | one ngspice testbench per row of the limits, sequence.sp, which runs one PD or supply sequence for `make sequences`, settled.py, which runs the DC, AC and loop-gain testbenches from a settled power-up, and fit_model.py, the model's command testbench |
 | model/    | the Python model of VBG (huira_model.py) and its records (records.py) |
 | layout/   | gdstk script of the drawn Brokaw core, and the kit PCell runner  |
-| scripts/  | gm/ID table sweep and plot, HBT and resistor array generator, layout rule script and plot, corner crossings, rail capacitor range, datasheet curves |
-| signoff/  | sign-off configuration, the locked limits and the pending list; crossings/ holds the crossing corners, outside CI |
-| doc/      | datasheet, design review, design failures, corner crossings, rail capacitor range, model records, gm/ID, layout and datasheet plots |
+| scripts/  | gm/ID table sweep and plot, HBT and resistor array generator, layout rule script and plot, corner crossings, rail capacitor range, sequence record, datasheet curves |
+| signoff/  | sign-off configuration, the locked limits and the pending list; crossings/ holds the crossing corners and sequences/ the sequence record's configuration, both outside CI |
+| doc/      | datasheet, design review, design failures, corner crossings, sequence record, rail capacitor range, model records, gm/ID, layout and datasheet plots |
 | tests/    | pytest tests of the project's own Python                         |
