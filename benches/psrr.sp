@@ -26,6 +26,10 @@ Iload  vreg 0      0
 .nodeset v(vbg)=1.20 v(x1.xopen.vl)=2.18 v(x1.xopen.n1)=1.20 v(x1.xopen.n2)=1.20
 .nodeset v(x1.xopen.xcore.vb)=1.03 v(x1.xopen.ve)=0.45 v(x1.xopen.xcore.x)=0.46
 
+* The charge tolerance keeps an HBT of the core from stopping the power-up
+* with a time step too small at ss_cold (design failures 4.13 and 4.15).
+.options chgtol=1e-16
+
 .control
 save v(vbg) v(vdd) v(x1.xopen.vl) v(x1.xopen.boost)
 let failures = 0

@@ -765,6 +765,17 @@ one HBT of the core array (ss_cold, 100 uA, a 0.1 us brown-out to 1.5 V at
 tolerance of 4.13 both ran to the end, and a third case gave the same
 figures with it and without it, so both testbenches set it too.
 
+4.15 Time step of the settling power-up at ss_cold
+--------------------------------------------------
+
+After 2.8, the power-up transients of the tempco, line and psrr testbenches
+at ss_cold (PD released at 12.1 us) stopped at 13.36 us with a time step too
+small in one HBT of the core array, so the whole run voided vbg_tc,
+vbg_line_reg, prereg_headroom and vbg_psrr_100k there. The three testbenches
+now set the charge tolerance of 4.13, and the same three runs at ss_cold
+(signoff sim, extracted core) ran to the end with the figures of the run
+before 2.8: 38.3 ppm/C, 0 mV, 2.8 V and 11.0 dB.
+
 5. Open failures
 ================
 
