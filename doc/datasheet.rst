@@ -131,8 +131,10 @@ PD high level                 VDD           VDD      V
 The rail capacitor is the 100 pF of the specification, and every signoff
 testbench uses exactly that value. Section 7 gives the runs behind the
 stable range of 68 to 100 pF. The supply may ramp up with PD high or
-low. Ramps of 10, 30 and 200 us with PD held low are covered by the wake
-testbench (section 6.2).
+low. The wake testbench ramps it in 1, 10, 30 and 200 us with PD held low
+(section 6.2), and the sequence record in 1 us to 1 ms (section 6.4). At
+the crossing ff_hot_wcs the wake-up after ramps of 10 to 200 us misses the
+20 us (section 11.3).
 
 The sg13_hv devices see up to 3.6 V of gate-source voltage at the top of the
 supply range, because the PD buffer, the hold switches and the pass gates
@@ -155,9 +157,12 @@ given in huira corner crossings, section 1.2, with its command::
    signoff sim signoff/crossings/huira_crossings.toml dc line stab_prereg startup stab_ldo load pd wake --corner ss_cold_bcs,ff_hot_wcs,ff_hot_lowv,ss_hot_lowv -j 6 --out build/sim/crossings
 
 It runs each block's shortest testbench and the wake testbench at four
-crossings of the specification's ranges, outside CI. In both runs every testbench simulates
-the macro with the Brokaw core extracted from its drawn layout and the other
-four blocks as schematics. The values.csv of signoff labels every figure
+crossings of the specification's ranges, outside CI, on the sources of
+commit 380eec2, whose cells are those of the whole run; the whole run adds
+only a charge tolerance to the line testbench, which the crossing run ran
+to the end without it. In both runs every testbench simulates the macro
+with the Brokaw core extracted from its drawn layout and the other four
+blocks as schematics. The values.csv of signoff labels every figure
 "schematic", so the source given here follows the configuration instead.
 
 The corners and crossings are defined in the table below. Typical is tt.
@@ -197,71 +202,74 @@ model (model_agreement and noise_0p1_10hz) are in section 9.
 |                                | crossing | 1.182           |         | 1.212           | 1.164 to | met    |
 |                                | run      | (ff_hot_wcs)    |         | (ss_cold_bcs)   | 1.236    |        |
 +--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
-| rail error from 1.2 V, no load | whole    | 0.043 (tt)      | 0.043   | 0.467 (ff_hot)  | <= 3     | met    |
+| rail error from 1.2 V, no load | whole    | 0.026 (tt)      | 0.026   | 0.465 (ff_hot)  | <= 3     | met    |
 | and 100 uA (rail_corners), %   | run      |                 |         |                 |          |        |
 |                                +----------+-----------------+---------+-----------------+----------+--------+
-|                                | crossing | 0.475           |         | 1.328           | <= 3     | met    |
+|                                | crossing | 0.473           |         | 1.328           | <= 3     | met    |
 |                                | run      | (ff_hot_lowv)   |         | (ff_hot_wcs)    |          |        |
 +--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
 | VBG temperature coefficient,   | whole    | 23.2 (tt)       | 23.2    | 38.3 (ss_cold)  | <= 60    | met    |
 | box method, -40 to 105 C       | run      |                 |         |                 |          |        |
 | (vbg_tc), ppm/C                |          |                 |         |                 |          |        |
 +--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
-| VBG mismatch sigma, untrimmed, | whole    |                 | 7.23    |                 | <= 8     | met    |
+| VBG mismatch sigma, untrimmed, | whole    |                 | 5.04    |                 | <= 8     | met    |
 | 30 samples                     | run      |                 |         |                 |          |        |
 | (vbg_mismatch_sigma), mV       |          |                 |         |                 |          |        |
 +--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
 | VBG change, VDD 3.0 to 3.6 V   | whole    | 0 (tt, ss_cold) | 0       | 0.005 (ff_hot)  | <= 1     | met    |
 | (vbg_line_reg), mV             | run      |                 |         |                 |          |        |
 |                                +----------+-----------------+---------+-----------------+----------+--------+
-|                                | crossing | 0 (ss_cold_bcs) |         | 0.007           | <= 1     | met    |
+|                                | crossing | 0 (ss_cold_bcs) |         | 0.006           | <= 1     | met    |
 |                                | run      |                 |         | (ff_hot_wcs)    |          |        |
 +--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
-| lowest VDD with VBG within     | whole    | 2.8 (all)       | 2.8     | 2.8 (all)       | <= 2.95  | met    |
-| 1 mV (prereg_headroom), V      | run      |                 |         |                 |          |        |
+| lowest VDD with VBG within 1   | whole    | 2.8 (all)       | 2.8     | 2.8 (all)       | <= 2.95  | met    |
+| mV (prereg_headroom), V        | run      |                 |         |                 |          |        |
 |                                +----------+-----------------+---------+-----------------+----------+--------+
 |                                | crossing | 2.8 (all)       |         | 2.8 (all)       | <= 2.95  | met    |
 |                                | run      |                 |         |                 |          |        |
 +--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
-| VBG supply rejection at        | whole    | 11.0 (ss_cold)  | 13.4    | 17.0 (ff_hot)   | >= 40,   | missed |
-| 100 kHz (vbg_psrr_100k), dB    | run      |                 |         |                 | stretch  |        |
+| VBG supply rejection at 100    | whole    | 11.0 (ss_cold)  | 13.4    | 17.0 (ff_hot)   | >= 40,   | missed |
+| kHz (vbg_psrr_100k), dB        | run      |                 |         |                 | stretch  |        |
 +--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
 | quiescent supply current, no   | whole    |                 | 18.06   |                 | <= 30    | met    |
 | load, 3.3 V, 27 C (iq), uA     | run      |                 |         |                 |          |        |
 +--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
-| power-down supply current, -40 | whole    | 0.019 (ff_hot,  | 0.121   | 0.246 (ss_cold, | <= 0.5   | met    |
-| and 105 C (pd_current), uA     | run      | 105 C)          | (-40 C) | -40 C)          |          |        |
+| power-down supply current, -40 | whole    | 0.0033 (tt, -40 | 0.0071  | 0.0104 (ff_hot, | <= 0.5   | met    |
+| and 105 C (pd_current), uA     | run      | C)              | (105 C) | 105 C)          |          |        |
 |                                +----------+-----------------+---------+-----------------+----------+--------+
-|                                | crossing | 0.011           |         | 0.288           | <= 0.5   | met    |
+|                                | crossing | 0.0033          |         | 0.0104          | <= 0.5   | met    |
 |                                | run      | (ss_cold_bcs,   |         | (ff_hot_wcs,    |          |        |
-|                                |          | 105 C)          |         | -40 C)          |          |        |
+|                                |          | -40 C)          |         | 105 C)          |          |        |
 +--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
-| wake-up time, 100 pF           | whole    | 8.58 (tt)       | 8.58    | 14.81 (ff_hot)  | <= 20    | met    |
+| wake-up time, 100 pF           | whole    | 9.87 (tt)       | 9.87    | 19.39 (ss_cold) | <= 20    | met    |
 | (wake_time), us                | run      |                 |         |                 |          |        |
+|                                +----------+-----------------+---------+-----------------+----------+--------+
+|                                | crossing | 15.06           |         | 29.41           | <= 20    | missed |
+|                                | run      | (ff_hot_lowv)   |         | (ff_hot_wcs)    |          |        |
 +--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
-| largest HBT VCE, ramps,        | whole    | 1.420 (ff_hot)  | 1.470   | 1.470 (tt)      | <= 1.5   | met    |
-| power-down and wake-up         | run      |                 |         |                 |          |        |
-| (wake_vce_max), V              |          |                 |         |                 |          |        |
+| largest HBT VCE, ramps, power- | whole    | 0.979 (ff_hot)  | 1.116   | 1.261 (ss_cold) | <= 1.5   | met    |
+| down and wake-up               | run      |                 |         |                 |          |        |
+| (wake_vce_max), V              +----------+-----------------+---------+-----------------+----------+--------+
+|                                | crossing | 0.816           |         | 1.346           | <= 1.5   | met    |
+|                                | run      | (ff_hot_wcs)    |         | (ss_cold_bcs)   |          |        |
 +--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
-| VBG reached from the           | whole    | 1.199 (tt)      | 1.199   | 1.203 (ff_hot)  | >= 1.164 | met    |
-| zero-current state             | run      |                 |         |                 |          |        |
-| (startup_vbg), V               |          |                 |         |                 |          |        |
+| VBG reached from the zero-     | whole    | 1.199 (tt)      | 1.199   | 1.203 (ff_hot)  | >= 1.164 | met    |
+| current state (startup_vbg), V | run      |                 |         |                 |          |        |
 |                                +----------+-----------------+---------+-----------------+----------+--------+
 |                                | crossing | 1.182           |         | 1.212           | >= 1.164 | met    |
 |                                | run      | (ff_hot_wcs)    |         | (ss_cold_bcs)   |          |        |
 +--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
-| largest HBT VCE in start-up    | whole    | 1.156 (ff_hot)  | 1.298   | 1.347 (ss_cold) | <= 1.5   | met    |
-| (startup_vce_max), V           | run      |                 |         |                 |          |        |
-|                                +----------+-----------------+---------+-----------------+----------+--------+
-|                                | crossing | 1.156           |         | 1.424           | <= 1.5   | met    |
-|                                | run      | (ff_hot_wcs)    |         | (ss_cold_bcs)   |          |        |
+| largest HBT VCE in start-up    | whole    | 1.169 (ff_hot)  | 1.298   | 1.347 (ss_cold) | <= 1.5   | met    |
+| and brown-out                  | run      |                 |         |                 |          |        |
+| (startup_vce_max), V           +----------+-----------------+---------+-----------------+----------+--------+
+|                                | crossing | 1.129           |         | 1.424           | <= 1.5   | met    |
+|                                | run      | (ss_hot_lowv)   |         | (ss_cold_bcs)   |          |        |
 +--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
-| rail undershoot, 10 to 100 uA  | whole    | 84.9 (ss_cold)  | 88.7    | 93.6 (ff_hot)   | <= 150   | met    |
+| rail undershoot, 10 to 100 uA  | whole    | 85.3 (ss_cold)  | 88.9    | 93.6 (ff_hot)   | <= 150   | met    |
 | step, 5 us edges, 100 pF       | run      |                 |         |                 |          |        |
-| (load_undershoot), mV          |          |                 |         |                 |          |        |
-|                                +----------+-----------------+---------+-----------------+----------+--------+
-|                                | crossing | 68.0            |         | 117.4           | <= 150   | met    |
-|                                | run      | (ss_cold_bcs)   |         | (ff_hot_wcs)    |          |        |
+| (load_undershoot), mV          +----------+-----------------+---------+-----------------+----------+--------+
+|                                | crossing | 68.0            |         | 129.5           | <= 150   | met    |
+|                                | run      | (ss_cold_bcs)   |         | (ss_hot_lowv)   |          |        |
 +--------------------------------+----------+-----------------+---------+-----------------+----------+--------+
 
 The following notes apply to the table.
@@ -272,14 +280,19 @@ The following notes apply to the table.
 * The temperature coefficient is taken at each corner's process and supply
   with temperature swept from -40 to 105 C.
 * The mismatch sigma is that of signoff's fixed seed, 30 samples at tt, with
-  a mean of 1199.12 mV and samples from 1180.3 to 1213.2 mV. The
+  a mean of 1198.64 mV and samples from 1186.1 to 1206.3 mV. The
   specification states this row on the schematic, while the signoff testbench
   runs with the core extracted like every other testbench. A run of the
   schematic alone with the present design was not made. A longer run outside
   CI (``signoff sim signoff/huira.toml mismatch --samples 100 --seed
-  20261225``, extracted core, on the sources of the whole run) gave a sigma
+  20261225``, extracted core, on the sources of commit 71a9400, before the
+  hold of PFB and the G1 discharge of section 6.1 were added) gave a sigma
   of 5.52 mV with a mean of 1199.06 mV over 100 samples, from 1185.9 to
-  1210.3 mV.
+  1210.3 mV. The same fixed seed gave 7.23 mV on the sources of commit
+  c269a93, which differ only by two added devices and one resized device
+  that are off at the operating point (section 6.1); the difference is
+  taken to come from the seed's draws falling on a different netlist, and
+  no run that separates the two was made.
 * The line testbench sweeps VDD from 3.6 V down to 2.8 V, so a headroom of
   2.8 V means that VBG stayed within 1 mV of its value at the corner's supply
   down to the end of the sweep.
@@ -287,6 +300,9 @@ The following notes apply to the table.
   (section 11.4).
 * The power-down current is given at both ends of the temperature range.
   Its typical value is the larger of the two at tt.
+* The wake-up time at the crossings is missed at ff_hot_wcs after supply
+  ramps of 10 to 200 us with PD held low (section 6.2). The row stands in
+  the pending list (section 11.3).
 
 The curves below are drawn by ``make plots`` (scripts/plots.py) from its
 own runs of the tempco, load and psrr testbenches (extracted core,
@@ -313,11 +329,12 @@ read from the log of its dc testbench, because no row takes them.
 corner       VDD (V)  T (C)  dc.idd_ua (uA)  iq.idd_ua (uA)  source, run
 ===========  =======  =====  ==============  ==============  =====================================
 tt           3.3      27     18.06           18.06           extracted core, whole run
-ss_cold      3.0      -40    12.58           not run         extracted core, whole run
+ss_cold      3.0      -40    12.57           not run         extracted core, whole run
 ff_hot       3.6      105    29.42           not run         extracted core, whole run
-ss_cold_bcs  3.0      -40    18.52           not run         extracted core, crossing run (dc log)
-ff_hot_wcs   3.6      105    18.98           not run         extracted core, crossing run (dc log)
+ss_cold_bcs  3.0      -40    18.51           not run         extracted core, crossing run (dc log)
+ff_hot_wcs   3.6      105    18.99           not run         extracted core, crossing run (dc log)
 ff_hot_lowv  3.0      105    28.96           not run         extracted core, crossing run (dc log)
+ss_hot_lowv  3.0      105    18.91           not run         extracted core, crossing run (dc log)
 ===========  =======  =====  ==============  ==============  =====================================
 
 The power-down current is the supply current with PD high, at both ends of
@@ -329,13 +346,18 @@ falling. The limit is 0.5 uA.
 ===========  =======  ==========  ==========  ============================
 corner       VDD (V)  -40 C (uA)  105 C (uA)  source, run
 ===========  =======  ==========  ==========  ============================
-tt           3.3      0.121       0.051       extracted core, whole run
-ss_cold      3.0      0.246       0.126       extracted core, whole run
-ff_hot       3.6      0.031       0.019       extracted core, whole run
-ss_cold_bcs  3.0      0.027       0.011       extracted core, crossing run
-ff_hot_wcs   3.6      0.288       0.156       extracted core, crossing run
-ff_hot_lowv  3.0      0.026       0.016       extracted core, crossing run
+tt           3.3      0.0033      0.0071      extracted core, whole run
+ss_cold      3.0      0.0033      0.0063      extracted core, whole run
+ff_hot       3.6      0.0034      0.0104      extracted core, whole run
+ss_cold_bcs  3.0      0.0033      0.0063      extracted core, crossing run
+ff_hot_wcs   3.6      0.0034      0.0104      extracted core, crossing run
+ff_hot_lowv  3.0      0.0033      0.0091      extracted core, crossing run
+ss_hot_lowv  3.0      0.0033      0.0063      extracted core, crossing run
 ===========  =======  ==========  ==========  ============================
+
+G1, the gate node of the start-up's mirrors, is discharged in power-down
+(section 6.1), so none of the transistors that mirror it conducts. The
+runs before that change, with G1 left to float up, gave 0.02 to 0.29 uA.
 
 6. Power-down and wake-up
 =========================
@@ -352,10 +374,10 @@ bias           master switched off at the foot of its  master and IB_SU up first
                string, mirror gate NB held at VSS,     seeded from the master while BOOST is
                VGS-referenced source held off          high
 start-up       BUP and the sense node reset, so HOLD   HOLD falls once IB_SU has charged BUP,
-               is high and BOOST low                   then pull-down, kicks and BOOST
-pre-regulator  HOLD pulls GATE and PFB to VDD, so MP20  PFB pulled down by the start-up until
-               is off, and discharges VL and N2 to     VL reaches its limit, then the loop
-               VSS
+               is high and BOOST low, G1 discharged    then pull-down, kicks and BOOST
+pre-regulator  HOLD pulls GATE and PFB to VDD, so      PFB pulled down by the start-up until
+               MP20 is off, and discharges VL and N2   VL reaches its limit, then the loop
+               to VSS
 core           no supply, VBG falls below 0.1 V        kicked out of its zero-current state
                                                        into N1 and VBG
 LDO            no bias, VREG discharged by HOLD at     pass gate tied to VL while BOOST is
@@ -393,35 +415,61 @@ if the limiter never trips.
 The wake-up time runs from PD release until VBG is within 0.5 % and VREG
 within 2 % of their final values, read as the last time that either leaves
 its band. The final values are the means over the last 3 us of each window.
-The rail carries 100 pF and no load, and VBG carries 2 pF. The wake
-testbench ramps VDD in 10 us with PD high and then makes three wakes (run 1).
-The first follows the ramp and has a 1 us PD pulse 4 us after its release,
-the second follows a 1 us PD pulse from the settled state, and the third
-has a 5 us PD pulse 4 us into a wake. Three more runs ramp VDD in 10, 30
-and 200 us with PD held low and count from VDD within 5 % of its final
-value. A wake in which BOOST is still high at the end of its window voids
-the run. The figure t_ready_us is the worst of the six cases, and the limit
-is 20 us. It does not include a single wake after a long power-down, which
-takes longer at ss_cold than any case below.
+The rail carries 100 pF, and VBG carries 2 pF. The wake testbench drives PD
+from a rail-to-rail source through 1 kohm with 10 ns edges and VDD through
+10 ohm, and runs the cases below. Run 1 ramps VDD in 10 us with PD high and
+makes three wakes: the first follows the ramp and has a 1 us PD pulse 4 us
+after its release, the second follows a 1 us PD pulse from the settled
+state, and the third has a 5 us PD pulse 4 us into a wake. Runs 2 (no load)
+and 3 (100 uA from a mirror sink) hold PD high through a 10 us ramp and
+release it at 20 us, a single wake after a long power-down, and then pulse
+PD from the settled state for 0.1, 0.3, 1, 4.5 and 5 us, 35 us apart. Each
+ready time counts from the last PD release. Five more runs ramp VDD in 1 us
+(with no load and with 100 uA), 10, 30 and 200 us with PD held low and count
+from VDD within 5 % of its final value. A wake in which BOOST is still high
+at the end of its window voids the run. The figure t_ready_us is the worst
+of the 20 cases, and the limit is 20 us.
 
 The wake-up times of every case are given below, from the wake testbench's
 log (extracted core, whole run).
 
-======================  ===============  =======  ============  ===========
-case                    counted from     tt (us)  ss_cold (us)  ff_hot (us)
-======================  ===============  =======  ============  ===========
-run 1, first wake       last PD release  7.83     13.74         8.11
-run 1, second wake      PD release       7.90     12.16         8.05
-run 1, third wake       last PD release  8.58     13.47         14.57
-10 us ramp, PD low      VDD within 5 %   5.24     11.84         14.07
-30 us ramp, PD low      VDD within 5 %   5.51     7.94          14.01
-200 us ramp, PD low     VDD within 5 %   0        0             14.81
-t_ready_us, worst case                   8.58     13.74         14.81
-======================  ===============  =======  ============  ===========
+=============================  ===============  =======  ============  ===========
+case                           counted from     tt (us)  ss_cold (us)  ff_hot (us)
+=============================  ===============  =======  ============  ===========
+run 1, first wake              last PD release  8.36     18.34         7.05
+run 1, second wake             PD release       9.53     18.24         7.03
+run 1, third wake              last PD release  9.27     18.29         6.81
+single wake, no load           PD release       8.88     19.10         6.87
+PD pulses, no load             PD release       8.86 to  18.04 to      6.49 to
+(0.1, 0.3, 1, 4.5, 5 us)                        9.51     18.32         7.05
+single wake, 100 uA            PD release       8.45     15.52         6.50
+PD pulses, 100 uA              PD release       9.52 to  16.15 to      5.74 to
+(0.1, 0.3, 1, 4.5, 5 us)                        9.87     16.46         6.36
+1 us ramp, PD low, 100 uA      VDD within 5 %   8.47     15.66         3.94
+1 us ramp, PD low              VDD within 5 %   8.84     19.39         9.24
+10 us ramp, PD low             VDD within 5 %   6.67     13.89         12.90
+30 us ramp, PD low             VDD within 5 %   5.87     7.56          14.34
+200 us ramp, PD low            VDD within 5 %   0        0             14.81
+t_ready_us, worst case                          9.87     19.39         14.81
+=============================  ===============  =======  ============  ===========
+
+At ss_cold the wake-up leaves 0.6 us of the 20 us limit, after a 1 us ramp
+with no load, and a single wake after a long power-down takes 19.10 us
+(section 11.5). With the slow ramps the core is already running when VDD
+comes within 5 %, which gives the 0 us of the 200 us ramp at tt and ss_cold.
+At the crossing ff_hot_wcs the same testbench gives 24.1, 23.7 and 29.4 us
+after the ramps of 10, 30 and 200 us and at most 9.7 us after every PD
+release (crossing run). During a slow ramp the weak DC path of the
+pre-regulator lags, N2 stands up to 180 mV above VBG, and once VDD stops the
+error decays with the DC path's own time constant of about 10 us. That row
+stands in the pending list (section 11.3). The wake testbench gives 15.64,
+15.06 and 18.40 us at ss_cold_bcs, ff_hot_lowv and ss_hot_lowv (crossing
+run).
 
 A wake from the zero-current state with the supply already up is shown by
 the startup testbench, in which VBG first reaches 1.164 V after 2.21 us at
-tt, 4.37 us at ss_cold and 1.59 us at ff_hot (extracted core, whole run).
+tt, 4.37 us at ss_cold and 1.59 us at ff_hot with no load, and after 2.30,
+4.33 and 1.33 us with 100 uA (extracted core, whole run).
 
 The wake-up of the wake testbench at tt is drawn below (``make plots``, run
 1 of the testbench, extracted core).
@@ -433,27 +481,62 @@ The wake-up of the wake testbench at tt is drawn below (``make plots``, run
 
 The specification requires every HBT's collector-emitter voltage to stay
 below 1.5 V, start-up included. Low-voltage PMOS clamps from each collector
-towards the base node hold it there. The largest VCE of Q10 and Q11 in each
-case is given below.
+towards the base node hold it there, and the pass gate and PFB held at VDD
+until the start-up releases them keep VL from running far past its working
+value before the core carries current (section 6.1). The largest VCE of Q10
+and Q11 in each case is given below.
 
-===============================  ======  ===========  ==========  =========================
-testbench, case                  tt (V)  ss_cold (V)  ff_hot (V)  source, run
-===============================  ======  ===========  ==========  =========================
-wake, run 1 (ramp, three wakes)  1.470   1.457        1.420       extracted core, whole run
-wake, 10 us ramp, PD low         1.024   1.134        0.964       extracted core, whole run
-wake, 30 us ramp, PD low         1.039   1.221        0.975       extracted core, whole run
-wake, 200 us ramp, PD low        1.116   1.262        0.853       extracted core, whole run
-startup, zero-current state      1.298   1.347        1.156       extracted core, whole run
-===============================  ======  ===========  ==========  =========================
+=========================================  ======  ===========  ==========  =========================
+testbench, case                            tt (V)  ss_cold (V)  ff_hot (V)  source, run
+=========================================  ======  ===========  ==========  =========================
+wake, run 1 (ramp, three wakes)            0.936   1.104        0.795       extracted core, whole run
+wake, run 2 (single wake, pulses, no       0.934   1.140        0.796       extracted core, whole run
+load)
+wake, run 3 (single wake, pulses, 100 uA)  0.932   1.138        0.784       extracted core, whole run
+wake, 1 us ramp, PD low, 100 uA            0.894   1.127        0.670       extracted core, whole run
+wake, 1 us ramp, PD low                    0.894   1.129        0.721       extracted core, whole run
+wake, 10 us ramp, PD low                   0.974   1.180        0.897       extracted core, whole run
+wake, 30 us ramp, PD low                   1.048   1.219        0.979       extracted core, whole run
+wake, 200 us ramp, PD low                  1.116   1.261        0.853       extracted core, whole run
+startup, zero-current state and brown-out  1.298   1.347        1.156       extracted core, whole run
+to 0 V, no load
+startup, the same, 100 uA                  1.273   1.317        1.169       extracted core, whole run
+=========================================  ======  ===========  ==========  =========================
 
-At the crossings only the startup testbench measures VCE. Its figures are
-given below.
+The startup testbench releases PD onto the zero-current state and at 100 us
+browns the supply out to 0 V for 10 us with 1 us edges. At the crossings
+the startup and wake testbenches give the figures below.
 
-====================  ===============  ==============  ===============  ============================
-testbench             ss_cold_bcs (V)  ff_hot_wcs (V)  ff_hot_lowv (V)  source, run
-====================  ===============  ==============  ===============  ============================
-startup, largest VCE  1.424            1.156           1.156            extracted core, crossing run
-====================  ===============  ==============  ===============  ============================
+====================  ===============  ==============  ===============  ===============  ============================
+testbench             ss_cold_bcs (V)  ff_hot_wcs (V)  ff_hot_lowv (V)  ss_hot_lowv (V)  source, run
+====================  ===============  ==============  ===============  ===============  ============================
+startup, largest VCE  1.424            1.156           1.156            1.129            extracted core, crossing run
+wake, largest VCE     1.346            0.816           0.971            0.951            extracted core, crossing run
+====================  ===============  ==============  ===============  ===============  ============================
+
+6.4 Sequences
+-------------
+
+The sequence record (huira sequences, section 2; ``make sequences``,
+sequence testbench, extracted core, outside CI, on the sources of commit
+380eec2) runs the whole class of PD and supply sequences once per case,
+over a grid set by counts: a single wake after a long power-down, PD pulses
+of 0.1 to 10 us at evenly spaced moments from a wake's release to 12 us
+after it and from the settled state, VDD ramps of 1 us to 1 ms with PD low,
+and brown-outs to 0 V and to 1.5 V of 0.1 to 100 us with 1 us edges. It runs
+336 cases at tt, ss_cold, ff_hot and ss_hot_lowv, with no load and with
+100 uA. Its results are summarised below.
+
+* The largest VCE is 1.289 V (ss_cold, a 100 us brown-out to 1.5 V), and
+  1.147 V over the PD sequences. VL never falls more than 1 mV below VSS.
+* Every PD sequence and every ramp wakes within 19.35 us, the longest at
+  ss_cold with no load: 19.35 us after a 1 us ramp and 19.1 to 19.24 us for
+  the single wake and for pulses at its release.
+* A 100 us brown-out to 1.5 V with no load wakes in 20.84 us at tt and
+  20.14 us at ss_hot_lowv, past the 20 us limit. Such a brown-out leaves
+  MP20 fully on, the returning supply takes VL to 3.0 to 3.5 V and the rail
+  to 2.0 V before the pre-regulator answers, and only the bleed brings the
+  rail back. The case stands in the pending list (section 11.3).
 
 7. Rail capacitor
 =================
@@ -464,7 +547,8 @@ the 10 to 100 uA step within 150 mV of undershoot, at every corner and both
 loads from 68 pF to 100 pF. The runs that bound this range are listed below,
 from the rail capacitor record (``make cap-range``, one value a side outward
 from 100 pF, extracted core, ``signoff sim`` with the rail capacitor as the
-deck parameter creg, on the sources of the whole run).
+deck parameter creg, on the sources of commit a93356b, before the hold of
+PFB and the G1 discharge of section 6.1, which act in power-down only).
 
 ======  ========  ======================  ======================  ==========  ===============================
 C rail  corner    LDO, no load            LDO, 100 uA             undershoot  result
@@ -520,21 +604,21 @@ core, whole run).
 The pre-regulator and LDO loops were also run at the crossings, with the
 figures below (extracted core, crossing run).
 
-+---------------+--------+-------------+------------+-------------+------------+
-| loop          | load   | ss_cold_bcs | ff_hot_wcs | ff_hot_lowv | limit      |
-+===============+========+=============+============+=============+============+
-| pre-regulator | 0      | 83.0 deg,   | 126.7 deg, | 132.7 deg,  | >= 45 deg, |
-|               |        | 40.1 dB     | 42.4 dB    | 40.9 dB     | >= 10 dB   |
-|               +--------+-------------+------------+-------------+------------+
-|               | 100 uA | 72.1 deg,   | 70.9 deg,  | 78.1 deg,   | >= 45 deg, |
-|               |        | 35.4 dB     | 37.5 dB    | 37.4 dB     | >= 10 dB   |
-+---------------+--------+-------------+------------+-------------+------------+
-| LDO           | 0      | 54.6 deg,   | 59.8 deg,  | 50.4 deg,   | >= 45 deg, |
-|               |        | 38.4 dB     | 43.4 dB    | 46.7 dB     | >= 10 dB   |
-|               +--------+-------------+------------+-------------+------------+
-|               | 100 uA | 88.2 deg,   | 93.6 deg,  | 76.8 deg,   | >= 45 deg, |
-|               |        | 24.9 dB     | 24.5 dB    | 29.2 dB     | >= 10 dB   |
-+---------------+--------+-------------+------------+-------------+------------+
++---------------+--------+-------------+------------+-------------+-------------+------------+
+| loop          | load   | ss_cold_bcs | ff_hot_wcs | ff_hot_lowv | ss_hot_lowv | limit      |
++===============+========+=============+============+=============+=============+============+
+| pre-regulator | 0      | 83.0 deg,   | 126.7 deg, | 132.7 deg,  | 123.4 deg,  | >= 45 deg, |
+|               |        | 40.1 dB     | 42.4 dB    | 40.9 dB     | 43.1 dB     | >= 10 dB   |
+|               +--------+-------------+------------+-------------+-------------+------------+
+|               | 100 uA | 72.1 deg,   | 70.9 deg,  | 78.0 deg,   | 74.4 deg,   | >= 45 deg, |
+|               |        | 35.4 dB     | 37.5 dB    | 37.4 dB     | 38.5 dB     | >= 10 dB   |
++---------------+--------+-------------+------------+-------------+-------------+------------+
+| LDO           | 0      | 54.6 deg,   | 59.8 deg,  | 50.4 deg,   | 58.1 deg,   | >= 45 deg, |
+|               |        | 38.4 dB     | 43.4 dB    | 46.7 dB     | 43.7 dB     | >= 10 dB   |
+|               +--------+-------------+------------+-------------+-------------+------------+
+|               | 100 uA | 88.2 deg,   | 93.6 deg,  | 76.8 deg,   | 91.9 deg,   | >= 45 deg, |
+|               |        | 24.9 dB     | 24.5 dB    | 29.2 dB     | 25.2 dB     | >= 10 dB   |
++---------------+--------+-------------+------------+-------------+-------------+------------+
 
 The LDO's pass device MP50 keeps 0.81 to 0.88 V of VSD above VDSAT at every
 corner and load (stab_ldo log, extracted core, whole run).
@@ -584,8 +668,9 @@ devices over VL, temperature, three core currents and two N1 levels, the
 follower with its bias and the divider at the core current of each
 temperature, the pre-regulator cell with VBG from a source and the core's
 mirror as its load over 3.0 to 3.6 V, and 300 mismatch copies of each unit
-at the corner's temperature. The parameters fitted in the runs of ``make records`` (extracted
-core for the macro, the same sources as the whole run) are listed below.
+at the corner's temperature. The parameters fitted in the runs of ``make
+records`` (extracted core for the macro, on the sources of commit c269a93)
+are listed below.
 
 =================================  ==========  ==========  ==========
 parameter                          tt          ss_cold     ff_hot
@@ -626,7 +711,7 @@ VBG rises faster than the model, and near -16 C at ss_cold.
 ==================================  =========  =========  =========  ========
 figure                              tt         ss_cold    ff_hot     limit
 ==================================  =========  =========  =========  ========
-model.vbg_error_mv, whole run       0.311      0.271      0.758      2 mV
+model.vbg_error_mv, whole run       0.311      0.270      0.755      2 mV
 model.vbg_error_mv, make records    0.311      0.271      0.758      2 mV
 ==================================  =========  =========  =========  ========
 
@@ -657,9 +742,8 @@ mirror units            1.90     1.65     2.12
 total                   5.85     4.43     7.36
 ======================  =======  =======  =======
 
-At tt the model's 5.85 mV lies between the transistor runs: 7.23 mV over the
-30 samples of CI's seed and 5.52 mV over 100 samples of the seed 20261225
-(section 4.2). The untrimmed yield record (``make records``, 1000 model
+At tt the model gives 5.85 mV, against 5.04 mV over the 30 samples of CI's
+seed and 5.52 mV over 100 samples of the seed 20261225 (section 4.2). The untrimmed yield record (``make records``, 1000 model
 samples a corner, seed 20261225) against VBG within 1.5 % of 1.2 V gives
 99.8 % at tt, 100.0 % at ss_cold and 97.8 % at ff_hot, with sample sigmas of
 5.95, 4.51 and 7.49 mV.
@@ -767,16 +851,17 @@ step                                 what it does                           resu
 make build                           gm/ID tables, core array check, drawn  rules met
                                      core GDS, layout rule script
 signoff run signoff/huira.toml       14 testbenches at tt, ss_cold and      SIGNOFF PASS, 21 of 21
-                                     ff_hot, the model among them, core     rows met, both faults
-                                     extracted, planted faults              caught
-                                     vfb_pair_swapped and
-                                     r10_unit_missing
+                                     ff_hot, the model among them, core     rows met, all three
+                                     extracted, planted faults              faults caught
+                                     vfb_pair_swapped, r10_unit_missing
+                                     and pfb_hold_missing
 signoff run signoff/huira_core.toml  DRC, LVS, extraction and the core      SIGNOFF PASS, fault
                                      testbench at three corners, planted    caught by LVS
                                      fault hbt_collector_bus
-pytest                               tests of the gm/ID, layout rule,       82 tests, all passed
-                                     settling, rail capacitor and model
-                                     scripts, and of the model's records
+pytest                               tests of the gm/ID, layout rule,       95 tests, all passed
+                                     settling, rail capacitor, crossing
+                                     and sequence scripts and the model,
+                                     and of the model's records
 ===================================  =====================================  =======================
 
 ``make check`` judges every row at tt, ss_cold and ff_hot, pd_current at
@@ -784,7 +869,9 @@ pytest                               tests of the gm/ID, layout rule,       82 t
 planted fault r10_unit_missing types R10 with four units instead of five in
 the core's unit table, which the netlist and the layout both read, so LVS
 cannot see it; the model, which keeps five, then differs from the
-transistors by 134 mV. Both configurations ended SIGNOFF PASS, and the
+transistors by 134 mV. The planted fault pfb_hold_missing leaves out the
+hold of PFB in power-down (section 6.1), and the brown-out of the startup
+testbench then takes VCE past 1.5 V. Both configurations ended SIGNOFF PASS, and the
 stretch rows vbg_psrr_100k and noise_0p1_10hz are printed as missed.
 
 11.2 Outside CI
@@ -794,6 +881,7 @@ The following were run outside CI, and their figures are given above with
 their commands:
 
 * the corner crossings (``make crossings``), in sections 4, 5, 6 and 8
+* the sequence record (``make sequences``), in section 6.4
 * the 100-sample mismatch run of the seed 20261225, in section 4.2
 * the rail capacitor record (``make cap-range``), in section 7
 * the model's yield and noise records (``make records``), in section 9
@@ -801,11 +889,12 @@ their commands:
 
 The following were not run:
 
-* the tempco, psrr, wake, stab_core, iq and mismatch testbenches at the
+* the tempco, psrr, stab_core, iq and mismatch testbenches at the
   crossings, and the iq testbench at ss_cold and ff_hot
 * the mismatch sigma on the schematic, which the specification names
-* a wake with the core held off after a short PD pulse, and a sweep of the
-  PD pulse width (huira design review table, section 5, B1 and B3)
+* a wake with the core held off after a short PD pulse (huira design
+  review table, section 5, B1); the sweep of the PD pulse width that B3
+  asks for is in the sequence record
 * the wake and load testbenches with mismatch, and a sweep of the LDO bias
   over temperature (huira design review table, section 5, B8 and B5)
 * a log of the sign of the pass device's current after a short PD pulse
@@ -819,9 +908,23 @@ The following were not run:
 ------------------
 
 A release is not cut while any item stands in the pending list
-(signoff/pending). In the whole run the list is empty: every binding row is
-met at every corner, all three planted faults are caught, and the model and
-this datasheet are built.
+(signoff/pending), which CI prints. In the whole run every binding row is
+met at tt, ss_cold and ff_hot, and all four planted faults are caught. The
+list holds two wake-up times that runs outside CI miss:
+
+* huira_crossings:spec:wake_time, 29.41 us at the crossing ff_hot_wcs
+  (crossing run): the supply ramps of 10, 30 and 200 us with PD held low
+  take 24.1, 23.7 and 29.4 us from VDD valid, while every PD release there
+  takes at most 9.7 us. During a slow ramp the weak DC path of the
+  pre-regulator lags by up to 180 mV on N2 and then settles with its own
+  time constant of about 10 us.
+* huira_sequences:brownout_1v5, 20.84 us at tt and 20.14 us at ss_hot_lowv
+  with no load (sequence record): after a 100 us brown-out to 1.5 V, MP20
+  is fully on, the returning supply takes VL to 3.0 to 3.5 V and the rail to
+  2.0 V before the pre-regulator answers, and only the bleed brings the rail
+  back.
+
+No attempt at either has been recorded yet.
 
 11.4 Missed stretch rows
 ------------------------
@@ -848,18 +951,18 @@ The figures below meet their limits with little to spare.
 figure                                    value     limit    margin           source, run
 ========================================  ========  =======  ===============  ============================
 dc.idd_ua at ff_hot                       29.42 uA  30 uA    0.58 uA (1.9 %)  extracted core, whole run
-vbg_mismatch_sigma                        7.23 mV   8 mV     0.77 mV          extracted core, whole run
-wake_vce_max at tt                        1.470 V   1.5 V    30 mV            extracted core, whole run
+wake_time at ss_cold, 1 us ramp           19.39 us  20 us    0.61 us          extracted core, whole run
+wake_time at ss_cold, single wake         19.10 us  20 us    0.90 us          extracted core, whole run
 ldo_phase_margin at ff_hot, no load       50.3 deg  45 deg   5.3 deg          extracted core, whole run
 ldo_phase_margin at ff_hot_lowv, no load  50.4 deg  45 deg   5.4 deg          extracted core, crossing run
 dc.vbg_v and startup_vbg at ff_hot_wcs    1.182 V   1.164 V  18 mV            extracted core, crossing run
+load_undershoot at ss_hot_lowv            129.5 mV  150 mV   20.5 mV          extracted core, crossing run
 startup_vce_max at ss_cold_bcs            1.424 V   1.5 V    76 mV            extracted core, crossing run
 ========================================  ========  =======  ===============  ============================
 
 The supply current at ff_hot is not a row of its own, but the specification
 limits the macro to 30 uA and the dc testbench shows that ff_hot comes
-closest. Of the 30 mismatch samples of CI's seed, the lowest (1180.3 mV)
-lies below 1.182 V, the 1.5 % edge that the untrimmed yield record counts
-against, while the 100 samples of the seed 20261225 all lie inside it. The
-least VBG margin is at the crossing ff_hot_wcs, where rhigh at wcs lowers
-the core current and with it VBE.
+closest. The wake-up at ss_cold runs the whole start-up at the lowest bias
+currents; the sequence record's longest PD sequence there took 19.24 us
+(section 6.4). The least VBG margin is at the crossing ff_hot_wcs, where
+rhigh at wcs lowers the core current and with it VBE.

@@ -138,11 +138,11 @@ table, with the core extracted, unless the row says otherwise.
    * - P4
      - Over 99 samples of the seed 20261225 the mean was 1.2103 V, only 1.3 sigma below the +1.5 % edge, and one sample stopped with 'timestep too small' in Q10
      - The divider goes from 10/56 to 9/54 rhigh units, which centres VBG at tt near 1.199 V, and the mismatch transient holds a 10 ns maximum step
-     - dc at tt: see vbg_typical; mismatch with 100 samples of the seed 20261225 (signoff sim signoff/huira.toml mismatch --samples 100 --seed 20261225, extracted core): all 100 samples run to the end (sample 612250004 gives 1190.5 mV), with a mean of 1199.06 mV and a sigma of 5.52 mV, from 1185.9 to 1210.3 mV, on the sources of the whole run named in the README; the CI seed's 30 samples are in the README
+     - dc at tt: see vbg_typical; mismatch with 100 samples of the seed 20261225 (signoff sim signoff/huira.toml mismatch --samples 100 --seed 20261225, extracted core): all 100 samples run to the end (sample 612250004 gives 1190.5 mV), with a mean of 1199.06 mV and a sigma of 5.52 mV, from 1185.9 to 1210.3 mV, on the sources of commit 71a9400; the CI seed's 30 samples of the whole run are in the README
    * - P5
      - The supply current at ff_hot was 51.9 uA, because the LDO bleed and bias followed the rhigh master
      - The bleed is a fixed rppd string from the rail (4 x 55 kohm), so it follows VBG and the rppd sheet only; dc prints idd_ua at every corner. The OTA bias comes from a VGS-referenced source on rhigh and the master runs at half its former current (design failures 1.6)
-     - dc: idd_ua 19.8, 13.0 and 33.8 uA at tt, ss_cold and ff_hot before 1.6; 18.06, 12.58 and 29.42 uA in the whole run named in the README, with 1.6 and the load-following tail of 3.5
+     - dc: idd_ua 19.8, 13.0 and 33.8 uA at tt, ss_cold and ff_hot before 1.6; 18.06, 12.57 and 29.42 uA in the whole run named in the README, with 1.6 and the load-following tail of 3.5
    * - P6
      - With 50 pF instead of 100 pF at ss_cold, the 10 to 100 uA step undershot by 120 mV, the same weak LDO margin as the 6.3 dB gain margin
      - The damped VL of P1 raises the LDO's gain margin at ss_cold and 100 uA
@@ -238,7 +238,7 @@ another run is named.
    * - B3
      - A short PD pulse resets the VGS-referenced source, and the weak seed alone would take some 27 us to restart it
      - None. The strong seed runs while BOOST is high
-     - wake at all corners (1 us and 5 us PD pulses): see wake_time. A sweep of the pulse width was not run
+     - wake at all corners (PD pulses of 0.1 to 5 us): see wake_time. The sequence record sweeps the width from 0.1 to 10 us (huira sequences, section 2)
    * - B4
      - The supply current at ff_hot is about 29.7 uA, 1 % below 30 uA
      - None
@@ -275,9 +275,9 @@ Two findings of the architecture review (section 1) name the model among the
 runs that must show them closed. They are listed again below with the model's
 runs. The model testbench runs in CI at every corner; the yield record is
 made by ``make records`` (1000 model samples a corner, seed 20261225). The
-figures are from the runs of ``make records`` on the sources of the whole run
-named in the README, with the core extracted, and the README's results table
-gives those of the whole run itself.
+figures are from the runs of ``make records`` on the sources of commit
+c269a93, with the core extracted, and the README's results table gives those
+of the whole run itself.
 
 .. list-table::
    :header-rows: 1

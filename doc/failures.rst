@@ -526,8 +526,9 @@ sequence testbench and the core extracted.
      - Kept
 
 Every wake now runs the whole start-up, so at ss_cold each one takes as long
-as a wake after a long power-down: 18.2 to 19.4 us, against 12.2 to 13.7 us
-for the wakes after a pulse before the change, which restarted from the
+as a wake after a long power-down: 18.0 to 19.4 us with no load in the wake
+testbench (whole run named in the README), against 12.2 to 13.7 us for the
+wakes after a pulse before the change, which restarted from the
 stale pass gate. The single wake after a long power-down at ss_cold took
 17.39 us before the change and 19.11 us after it (sequence testbench). The
 figures of every case are in huira sequences, section 2.
