@@ -289,7 +289,7 @@ The following notes apply to the table.
   hold of PFB and the G1 discharge of section 6.1 were added) gave a sigma
   of 5.52 mV with a mean of 1199.06 mV over 100 samples, from 1185.9 to
   1210.3 mV. The same fixed seed gave 7.23 mV on the sources of commit
-  c269a93, which differ only by two added devices and one resized device
+  c269a93, whose cells differ only by two added devices and one resized device
   that are off at the operating point (section 6.1); the difference is
   taken to come from the seed's draws falling on a different netlist, and
   no run that separates the two was made.
@@ -913,16 +913,11 @@ met at tt, ss_cold and ff_hot, and all four planted faults are caught. The
 list holds two wake-up times that runs outside CI miss:
 
 * huira_crossings:spec:wake_time, 29.41 us at the crossing ff_hot_wcs
-  (crossing run): the supply ramps of 10, 30 and 200 us with PD held low
-  take 24.1, 23.7 and 29.4 us from VDD valid, while every PD release there
-  takes at most 9.7 us. During a slow ramp the weak DC path of the
-  pre-regulator lags by up to 180 mV on N2 and then settles with its own
-  time constant of about 10 us.
+  after supply ramps of 10 to 200 us with PD held low (crossing run; cause
+  in section 6.2).
 * huira_sequences:brownout_1v5, 20.84 us at tt and 20.14 us at ss_hot_lowv
-  with no load (sequence record): after a 100 us brown-out to 1.5 V, MP20
-  is fully on, the returning supply takes VL to 3.0 to 3.5 V and the rail to
-  2.0 V before the pre-regulator answers, and only the bleed brings the rail
-  back.
+  with no load after a 100 us brown-out to 1.5 V (sequence record; cause in
+  section 6.4).
 
 No attempt at either has been recorded yet.
 

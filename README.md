@@ -123,8 +123,8 @@ sources of commit 71a9400), gave 100 of 100 samples with a sigma of 5.52 mV
 and a mean of 1199.06 mV, from 1185.9 to 1210.3 mV. The CI seed's 30 samples
 above lie from 1186.1 to 1206.3 mV, inside the 1.182 to 1.218 V box that the
 untrimmed yield counts against. The same seed gave 7.23 mV on the sources of
-commit c269a93, which differ from these only by two added devices and one
-resized device that are off at the operating point; the difference is taken
+commit c269a93, whose cells differ from these only by two added devices and
+one resized device that are off at the operating point; the difference is taken
 to come from the seed's draws falling on a different netlist, and no run
 that separates the two was made.
 
